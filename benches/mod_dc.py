@@ -1,0 +1,76 @@
+"""mod_dc: the transistor modulator at one DC input, against the ideal loop driven the same way."""
+
+import sys
+
+import numpy as np
+
+from model import loop
+
+from . import measure, swing, transient
+
+START = 32
+COUNTED = 256
+PROBES = ["v(xmod.outp)", "v(xmod.outn)", "v(ph1)", "v(ph2)", "v(dout)", "v(dclk)"]
+
+
+def integrator_samples(wave, vdd, cycles):
+    """y1 at the end of each P1, y2 at the end of each P2, and each bit, one a cycle from the first after reset."""
+    time = wave["time"]
+    output = wave["v(xmod.outp)"] - wave["v(xmod.outn)"]
+    p1_ends = measure.crossings(time, wave["v(ph1)"], vdd / 2, rising=False)
+    p2_ends = measure.crossings(time, wave["v(ph2)"], vdd / 2, rising=False)
+    strobes = measure.crossings(time, wave["v(dclk)"], vdd / 2, rising=True)
+    if min(len(p1_ends), len(p2_ends), len(strobes)) < cycles:
+        raise transient.BenchError(f"only {len(p1_ends)} P1, {len(p2_ends)} P2 and {len(strobes)} dclk edges, "
+                                   f"where {cycles} cycles were simulated")
+    # Sample just before each phase ends, while its integrator still holds the OTA.
+    y1 = measure.sample(time, output, p1_ends[:cycles] - 2e-9)
+    y2 = measure.sample(time, output, p2_ends[:cycles] - 2e-9)
+    levels = measure.sample(time, wave["v(dout)"], strobes[:cycles] + transient.CLOCK_PERIOD / 2)
+    bits = np.where(levels > vdd / 2, 1.0, -1.0)
+    return y1, y2, bits
+
+
+def main():
+    conditions = transient.Conditions.from_environment()
+    vin = transient.input_volts()
+    limit = swing.limit(conditions)
+
+    cycles = START + COUNTED
+    release = transient.CLOCK_DELAY + 2 * transient.CLOCK_PERIOD + 100e-9
+    stop = release + (cycles + 1.5) * transient.CYCLE
+    sources = "\n".join([transient.references(), transient.clock(release), transient.dc_input(vin)])
+    output = conditions.folder / "mod_dc.data"
+    text = transient.deck(conditions, "Modulator at a DC input", sources, stop, PROBES, output)
+    transient.simulate(conditions, "mod_dc", text)
+    wave = transient.read_table(output, PROBES)
+    wave = {name: values[wave["time"] >= release] for name, values in wave.items()}
+    y1, y2, bits = integrator_samples(wave, conditions.vdd, cycles)
+
+    counted = slice(START, cycles)
+    reference = loop.dc(vin, START, COUNTED)
+    _, model_y1, model_y2 = loop.run(np.full(cycles, vin))
+    largest = max(np.max(np.abs(y1[counted])), np.max(np.abs(y2[counted])))
+    figures = {
+        "bit_mean": np.mean(bits[counted]),
+        "error_fs": np.mean(bits[counted]) - vin / transient.FULL_SCALE,
+        "y1_rms_v": measure.rms(y1[counted]),
+        "y2_rms_v": measure.rms(y2[counted]),
+        "y1_rms_ratio": measure.rms_ratio(y1[counted], model_y1[counted]),
+        "y2_rms_ratio": measure.rms_ratio(y2[counted], model_y2[counted]),
+        "y1_peak_v": np.max(np.abs(y1[counted])),
+        "y2_peak_v": np.max(np.abs(y2[counted])),
+        "swing_limit_v": limit,
+        "swing_margin_v": limit - largest,
+        "ideal_bit_mean": reference["mean"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (transient.BenchError, measure.MeasureError) as error:
+        print(f"mod_dc: {error}", file=sys.stderr)
+        sys.exit(1)

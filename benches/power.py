@@ -1,0 +1,32 @@
+"""power: the modulator's supply current at a mid-scale input, averaged after start-up."""
+
+import sys
+
+from . import measure, transient
+
+START = 32
+COUNTED = 64
+PROBES = ["i(vsupply)"]
+
+
+def main():
+    conditions = transient.Conditions.from_environment()
+    release = transient.CLOCK_DELAY + 2 * transient.CLOCK_PERIOD + 100e-9
+    begin = release + START * transient.CYCLE
+    end = begin + COUNTED * transient.CYCLE
+    sources = "\n".join([transient.references(), transient.clock(release), transient.dc_input(0.0)])
+    output = conditions.folder / "power.data"
+    text = transient.deck(conditions, "Modulator supply current", sources, end + 100e-9, PROBES, output)
+    transient.simulate(conditions, "power", text)
+    wave = transient.read_table(output, PROBES)
+    # The source's current flows into its positive node, so the supply current is its negative.
+    current = -measure.average(wave["time"], wave["i(vsupply)"], begin, end)
+    print(f"transistor_ua = {current * 1e6:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (transient.BenchError, measure.MeasureError) as error:
+        print(f"power: {error}", file=sys.stderr)
+        sys.exit(1)

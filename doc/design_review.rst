@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. The reviewers had only the
+requirements and the plan, and worked each case below by hand, with small
+arithmetic and a DC sweep of single kit devices. Each row gives the failing case,
+its severity, what the plan now does about it and the test or run that covers it.
+Rows whose bench does not exist yet name it and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The stock flow removes ``dlygate4sd3_1`` cells as buffers at the floorplan and in
+       timing-driven placement, so the routed generator loses every gap and the reset
+       shorts Ci1. Slack, zero-delay logic and the RTL in d_cosim all still pass.
+     - high
+     - Every chain instance carries ``dont_touch`` in the RTL. The flow bench will count the
+       delay cells left in the routed netlist and time each gap with OpenSTA at the slow
+       and fast corners.
+     - flow bench (not built yet, listed in ``signoff/pending``)
+   * - 2
+     - A standard ``pfet_01v8`` pair needs about 1.15 V of source-gate voltage at ss and
+       -40 C, so with vcmi at 0.5 V its tail has no headroom at 1.62 V. The same
+       threshold stops a standard PMOS from passing vcm or vrefp.
+     - high
+     - The input pair and every tgate PMOS are ``pfet_01v8_lvt``, and the pair is at least
+       50 um2 each.
+     - ``ota_tail_headroom`` row (``ota_ac.tail_vsd_v`` of at least 0.15 V at every corner),
+       and ``mod_dc`` at ss_cold
+   * - 3
+     - The switched-capacitor CMFB has no DC path. An AC bench that pins the CMFB node or
+       the OTA inputs leaves a loop open at DC and reads a railed OTA.
+     - high
+     - The OTA brings out its CMFB node. Each AC deck closes the common-mode loop with a
+       source of the CMFB capacitor's steady voltage in series with 1 TOhm from each
+       output, and the integrator's DC path is 1 TOhm with the vcm to vcmi shift.
+     - every AC deck prints its figures only when the output common mode is within
+       10 mV of vcm
+   * - 4
+     - A start-up figure measured against its own final value passed a common mode
+       drifting 41 mV off vcm, and one stuck at a rail passed with the ramp time.
+     - high
+     - ``startup`` samples the common mode against vcm at the end of each P1 and P2 only,
+       with both outputs inside half the measured swing, takes the last exit from the
+       band, runs 150 us and reports the run length if the band never holds.
+     - ``startup`` row at every corner
+   * - 5
+     - With integrator 2 dead the loop is first order, yet the DC bitstream mean, the model
+       agreement and the swing row all pass.
+     - medium
+     - ``mod_dc`` samples y1 at the end of each P1 and y2 at the end of each P2 and prints
+       the rms of each over that of the ideal loop driven the same way.
+     - ``y1_rms_ratio`` and ``y2_rms_ratio`` rows, 0.7 to 1.4 at every corner
+   * - 6
+     - The settling budget left out the feedback network's load (Ci1 in series with
+       Cs1 + Cp), the rebuilding of y1 after each reset, and let full steering cut a
+       1 uA cascode branch off under a 3 uA tail.
+     - medium
+     - At least 22 uS of input gm at ss_hot with high MIM, cascode branches of half the
+       tail, and ``int1_settle`` starts from the reset state with y1 at its largest value.
+     - ``int1_settling`` row at every corner
+   * - 7
+     - A static error of 1/(1 + A beta) is 0.17 % at 60 dB with beta = 0.6, so an OTA that
+       meets the gain row would fail a settling row that counts it.
+     - medium
+     - ``int1_settle`` measures incomplete settling against the same circuit at the end of a
+       phase ten times longer, and prints the static error apart for the model.
+     - ``int1_settling`` row, and ``int1_settle.static_error_pct``
+   * - 8
+     - The noise budget left out the kT/C of the reset input node and the (1 + Cp/Cs1)
+       gain of the OTA noise, underrated quantization noise and missed the 11.5 % low MIM
+       at ff, so it came to 75.1 dB at the worst corner.
+     - medium
+     - Cs1 is 1.25 pF and the budget was split again (76.6 dB worst). The model will take
+       Cp from the netlist it simulates.
+     - ``sndr`` row and ``inband_noise_estimate`` (model, not built yet, listed in
+       ``signoff/pending``)
+   * - 9
+     - Twelve whole-modulator transients of 288 cycles could take 10 to 30 minutes of CI,
+       and a fault aimed at a ``mod_dc`` row would rerun them all.
+     - medium, estimate
+     - Circuit faults aim at block benches. One tt ``mod_dc`` run was timed to set the
+       cycle count and the bench's minutes.
+     - the CI run time, recorded in the README
+   * - 10
+     - With zero delays every chain tap moves in the divider's step, so phr and phs never
+       assert and ph1 falls as ph2 rises.
+     - medium
+     - The logic bench will run in Icarus with the kit's typical delay-cell delays and
+       check the gaps, the reset length, the strobe and the DAC selects, with reset held
+       longer than the chains.
+     - logic bench (not built yet, listed in ``signoff/pending``)
+   * - 11
+     - With k2 = 1/2 integrator 2 swung twice the plan's figure, the swing row at 0.2 V saw a
+       third of it, and the model had no swing limit.
+     - low
+     - k2 = 1/4 with adder weights 1 : 2 : 8. ``mod_dc`` also runs at +-0.3 V at ss_cold.
+     - ``integrator_swing_overload`` row, and the model's clipping (not built yet)
+   * - 12
+     - One edge formed the adder sum and strobed the comparator, so it decided on a partial
+       sum.
+     - low
+     - phs forms the sum from the start of R1 and the strobe phc comes about 5 ns later.
+     - ``conversion_typical`` row, and the logic bench later
+   * - 13
+     - The second integrator's lighter load leaves an OTA that just meets 55 deg in P1 with
+       46 to 51 deg in P2, and nothing checked it.
+     - low
+     - ``ota_loop`` also prints the margin with integrator 2's network.
+     - ``ota_phase_margin_p2`` row, at least 45 deg at every corner
+   * - 14
+     - The first current split missed the 12 uA stretch goal.
+     - low
+     - Bias 2.5 uA and switch drivers 1.5 uA, 11.3 uA in all.
+     - ``supply_current`` and ``supply_current_low``
+
+Second reading
+--------------
+
+A second reading of the plan worked one more case through it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Cs2 that never transfers charge leaves y2 at zero and a first-order loop
+       (about 54 dB SQNR). Its DC mean is within 0.01 of the input, so ``conversion``,
+       ``model_agreement`` and ``integrator_swing`` pass, and the ``sndr`` row runs the
+       intact model.
+     - high
+     - The rms of y1 and y2 against the ideal loop are figures of ``mod_dc``, held by
+       binding rows at every corner and also at +-0.3 V at ss_cold.
+     - ``y1_rms_ratio``, ``y2_rms_ratio``, ``y1_rms_ratio_overload`` and
+       ``y2_rms_ratio_overload`` rows

@@ -1,0 +1,109 @@
+* Folded-cascode OTA with switched-capacitor common-mode feedback
+.subckt ota vdd vss inp inn outp outn cmfb vcm vbp vbpc vbnc vbn ph1 ph1b ph2 ph2b
+
+* tail, six 0.5 uA source units
+* Every PMOS mirror in the OTA and the bias uses this one unit (W/L 1.5, L 4 for output
+* resistance), because SKY130's size bins would put a few percent of ratio error into the
+* output common mode. The tail has no cascode, since the pair leaves it only 0.48 V at ss_cold.
+xtail1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtail2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtail3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtail4 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtail5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtail6 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* input pair, four units a side for the common-centroid array
+* W/L 8 keeps 1.5 uA near weak inversion for 23 uS at ss_hot, W*L 50 um2 a side for offset
+* and flicker noise. The pair has its own well tied to the tail, which saves the body effect.
+xinp1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinp2 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinp3 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinp4 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinn1 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinn2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinn3 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xinn4 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* top current sources, three units a side
+xtopp1 topp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtopp2 topp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtopp3 topp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtopn1 topn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtopn2 topn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtopn3 topn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* PMOS cascodes, three units a side at the bias replica's current density
+* W/L 3 leaves about 0.1 V of saturation voltage at the top of the output swing.
+xcaspp1 outp vbpc topp vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcaspp2 outp vbpc topp vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcaspp3 outp vbpc topp vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcaspn1 outn vbpc topn vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcaspn2 outn vbpc topn vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcaspn3 outn vbpc topn vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* NMOS cascodes, W/L 3 for a low saturation voltage at the bottom of the swing
+xcasnp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcasnn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* folding sinks, three 1 uA units a side, L 10 for flicker noise
+* All of them take their gate from cmfb, which the CMFB holds near vbn, the gate of their
+* replica in the bias. Using every unit gives the most transconductance to the CMFB and so
+* the smallest common-mode error for a given mirror mismatch.
+xsinkp1 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsinkp2 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsinkp3 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsinkn1 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsinkn2 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsinkn3 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* CMFB holding capacitors, 150 fF, bottom plate on the output
+* large enough against the 1.7 pF of sink gates on cmfb, small against the integrator load
+xccp cmfb outp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xccn cmfb outn sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+
+* CMFB refresh capacitors, 75 fF, so each refresh moves the holding voltage a third of the way
+* Set a refreshes in ph2 and joins the holding capacitors in ph1, set b the other way round,
+* so each output carries the same CMFB load in both integration phases.
+xcap_ap ap_top ap_bot sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap_an an_top an_bot sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap_bp bp_top bp_bot sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap_bn bn_top bn_bot sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
+* set a switches, small because they refresh only 75 fF in a phase and should inject little charge
+xsw_ap1 vdd vss ap_bot outp ph1 ph1b tgate wn=0.5 wp=1
+xsw_ap2 vdd vss ap_top cmfb ph1 ph1b tgate wn=0.5 wp=1
+xsw_ap3 vdd vss ap_bot vcm ph2 ph2b tgate wn=0.5 wp=1
+xsw_ap4 vdd vss ap_top vbn ph2 ph2b tgate wn=0.5 wp=1
+xsw_an1 vdd vss an_bot outn ph1 ph1b tgate wn=0.5 wp=1
+xsw_an2 vdd vss an_top cmfb ph1 ph1b tgate wn=0.5 wp=1
+xsw_an3 vdd vss an_bot vcm ph2 ph2b tgate wn=0.5 wp=1
+xsw_an4 vdd vss an_top vbn ph2 ph2b tgate wn=0.5 wp=1
+
+* set b switches
+xsw_bp1 vdd vss bp_bot outp ph2 ph2b tgate wn=0.5 wp=1
+xsw_bp2 vdd vss bp_top cmfb ph2 ph2b tgate wn=0.5 wp=1
+xsw_bp3 vdd vss bp_bot vcm ph1 ph1b tgate wn=0.5 wp=1
+xsw_bp4 vdd vss bp_top vbn ph1 ph1b tgate wn=0.5 wp=1
+xsw_bn1 vdd vss bn_bot outn ph2 ph2b tgate wn=0.5 wp=1
+xsw_bn2 vdd vss bn_top cmfb ph2 ph2b tgate wn=0.5 wp=1
+xsw_bn3 vdd vss bn_bot vcm ph1 ph1b tgate wn=0.5 wp=1
+xsw_bn4 vdd vss bn_top vbn ph1 ph1b tgate wn=0.5 wp=1
+
+* MIM bottom-plate parasitics, estimated
+* metal3 to substrate, 0.034 fF/um2 of area and 0.04 fF/um of perimeter
+cbot_ccp outp vss 3.8f
+cbot_ccn outn vss 3.8f
+cbot_ap ap_bot vss 2.2f
+cbot_an an_bot vss 2.2f
+cbot_bp bp_bot vss 2.2f
+cbot_bn bn_bot vss 2.2f
+
+* wire loads, estimated
+cw_inp inp vss 10f
+cw_inn inn vss 10f
+cw_outp outp vss 15f
+cw_outn outn vss 15f
+cw_foldp foldp vss 5f
+cw_foldn foldn vss 5f
+cw_cmfb cmfb vss 10f
+.ends ota

@@ -1,0 +1,85 @@
+`timescale 1ns / 1ps
+
+// Phase generator of the shared-OTA modulator. The register q toggles on every rising clock
+// edge and names the period (q = 1 in period 1), and a chain of 56 kit delay cells delays it.
+// Every slot edge is a tap of that chain, so the reset slot, the non-overlap gaps and the
+// bottom-plate delays are whole numbers of cell delays and move with the corner. The DAC
+// selects gate the delayed phase 1 with the comparator's latched decision, and the bitstream
+// register takes that decision on the edge that starts period 2.
+module phasegen (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic cmp,
+    output logic ph1,
+    output logic ph1d,
+    output logic ph2,
+    output logic ph2d,
+    output logic phr,
+    output logic phs,
+    output logic phc,
+    output logic dacp,
+    output logic dacn,
+    output logic dout,
+    output logic dclk
+);
+
+  // chain taps, in cell delays after the clock edge
+  localparam int BottomPlate = 4;
+  localparam int ResetStart = 8;
+  localparam int StrobeStart = 18;
+  localparam int StrobeEnd = 44;
+  localparam int ResetEnd = 48;
+  localparam int PhaseStart = 52;
+  localparam int PhaseDelayed = 56;
+
+  logic q;
+  logic started;
+  logic [PhaseDelayed:0] chain;
+
+  // period register and bitstream
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      q <= 1'b0;
+      started <= 1'b0;
+      dout <= 1'b0;
+      dclk <= 1'b0;
+    end else begin
+      q <= !q;
+      started <= started | q;
+      dclk <= q;
+      if (q) dout <= cmp;
+    end
+  end
+
+  // delay chain
+  assign chain[0] = q;
+
+  for (genvar i = 0; i < PhaseDelayed; i++) begin : delay
+    (* dont_touch = "true" *)
+    sky130_fd_sc_hd__dlygate4sd3_1 stage (
+        .A(chain[i]),
+        .X(chain[i+1])
+    );
+  end
+
+  // The chain drains for 56 cell delays after rst_n falls, so every phase is gated by rst_n,
+  // and rst_n must stay low for longer than the chain (about 65 ns at the slow corner).
+
+  // integration phases
+  // Phase 2 waits for the first period 2 after reset, because the taps of a rising q would
+  // otherwise give a short ph2d pulse at the start of the first period 1.
+  assign ph1 = rst_n & q & chain[PhaseStart];
+  assign ph2 = rst_n & started & !q & !chain[PhaseStart];
+  assign ph1d = rst_n & chain[BottomPlate] & chain[PhaseDelayed];
+  assign ph2d = rst_n & started & !chain[BottomPlate] & !chain[PhaseDelayed];
+
+  // reset slot, adder sum and comparator strobe
+  assign phr = rst_n & (chain[ResetStart] ^ chain[ResetEnd]);
+  assign phs = rst_n & chain[ResetStart] & !chain[ResetEnd];
+  assign phc = rst_n & chain[StrobeStart] & !chain[StrobeEnd];
+
+  // DAC selects
+  assign dacp = ph1d & cmp;
+  assign dacn = ph1d & !cmp;
+
+endmodule
