@@ -8,6 +8,8 @@ vdd vdd 0 {vdd}
 .param p1_short=1918n
 .param p1_long={10*p1_short}
 .param y_start=0.36
+bystart ystart 0 v={y_start}
+rystart ystart 0 1meg
 
 *** copy s: P1 of 1.92 us, the real phase
 
@@ -322,7 +324,8 @@ let yl = v(outpl)-v(outnl)
 meas tran y_short find ys at=2.143u
 meas tran y_long find yl at=19.405u
 * Ci1 is two Cs1 units, so y1 gains exactly half the 0.4 V between the references.
-let y_ideal = 0.36 + 0.5*0.4
+meas tran y_start_value find v(ystart) at=1u
+let y_ideal = y_start_value + 0.5*0.4
 let error_pct = 100*abs(y_short-y_long)/0.2
 let static_error_pct = 100*(y_long-y_ideal)/0.2
 echo "error_pct = $&error_pct"

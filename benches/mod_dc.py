@@ -1,7 +1,5 @@
 """mod_dc: the transistor modulator at one DC input, against the ideal loop driven the same way."""
 
-import sys
-
 import numpy as np
 
 from model import loop
@@ -69,8 +67,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (transient.BenchError, measure.MeasureError) as error:
-        print(f"mod_dc: {error}", file=sys.stderr)
-        sys.exit(1)
+    transient.main("mod_dc", main)

@@ -23,8 +23,8 @@ xdrv2 vdd 0 0 ph2 ph2b driver
 * The refresh holds vcm - vbn across the CMFB capacitors, and the integrator's feedback
 * holds the inputs vcm - vcmi below the outputs. Each is reproduced by a source that senses
 * its nodes and drives through 1 GH, a short at DC and open at every frequency measured.
-* A 1 TOhm resistor is not used, because junction leakage on cmfb and on the switches
-* reaches 2 pA at 85 C and would move the operating point by volts.
+* A 1 TOhm resistor is not used, because it is no larger than the simulator's gmin across each
+* junction, and the 2 pA of junction leakage on cmfb at 85 C would drop volts across it.
 bcm fixcm 0 v=(v(outp)+v(outn))/2-v(vcm)+v(vbn)
 lcm fixcm cmfb 1G
 bfbp fixp 0 v=v(outp)-v(vcm)+v(vcmi)
@@ -40,36 +40,43 @@ rsn srcn cinn 1k
 ccp cinp inp 1n
 ccn cinn inn 1n
 
-* load of P1: Cs2 and Ca1 through their switches, Ci1 in series with Cs1
-xswl_s2p vdd 0 outp s2p_top vdd 0 tgate
-xswl_s2n vdd 0 outn s2n_top vdd 0 tgate
-xcs2p s2p_top s2p_bot sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcs2n s2n_top s2n_bot sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xswb_s2p vdd 0 s2p_bot vcm vdd 0 tgate
-xswb_s2n vdd 0 s2n_bot vcm vdd 0 tgate
-xswl_a1p vdd 0 outp a1p_top vdd 0 tgate
-xswl_a1n vdd 0 outn a1n_top vdd 0 tgate
-xca1p a1p_top a1p_bot sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-xca1n a1n_top a1n_bot sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-xswb_a1p vdd 0 a1p_bot vcm vdd 0 tgate
-xswb_a1n vdd 0 a1n_bot vcm vdd 0 tgate
-xci1p sump outp sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
-xci1n sumn outn sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+* load of P1, with the modulator's switches and unit capacitors
+* Cs2 and Ca1 sample the outputs, and Ci1 (two Cs1 units) hangs in series with Cs1.
+xsw_s2p vdd 0 s2p_bot outp vdd 0 tgate wn=1 wp=1
+xsw_s2n vdd 0 s2n_bot outn vdd 0 tgate wn=1 wp=1
+xcs2p s2p_top s2p_bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcs2n s2n_top s2n_bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xsw_s2cp vdd 0 s2p_top vcmi vdd 0 tgate wn=1 wp=1
+xsw_s2cn vdd 0 s2n_top vcmi vdd 0 tgate wn=1 wp=1
+xsw_a1p vdd 0 a1p_bot outp vdd 0 tgate wn=1 wp=1
+xsw_a1n vdd 0 a1n_bot outn vdd 0 tgate wn=1 wp=1
+xca1pa a1p_top a1p_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xca1pb a1p_top a1p_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xca1na a1n_top a1n_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xca1nb a1n_top a1n_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xsw_a1cp vdd 0 a1p_top vcm vdd 0 tgate wn=1 wp=1
+xsw_a1cn vdd 0 a1n_top vcm vdd 0 tgate wn=1 wp=1
+xsw_i1p vdd 0 i1p_bot outp vdd 0 tgate wn=4 wp=8
+xsw_i1n vdd 0 i1n_bot outn vdd 0 tgate wn=4 wp=8
+xci1pa sump i1p_bot sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xci1pb sump i1p_bot sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xci1na sumn i1n_bot sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xci1nb sumn i1n_bot sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xcs1p sump s1p_bot sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xcs1n sumn s1n_bot sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xswb_s1p vdd 0 s1p_bot vcm vdd 0 tgate
-xswb_s1n vdd 0 s1n_bot vcm vdd 0 tgate
-* the summing nodes float in the real P1, so they only get a DC path here
+xsw_s1p vdd 0 s1p_bot vcm vdd 0 tgate wn=2 wp=4
+xsw_s1n vdd 0 s1n_bot vcm vdd 0 tgate wn=2 wp=4
+* the feedback plates of Ci1 would sit on the OTA inputs, so here they only get a DC path
 rsum_p sump vcmi 1G
 rsum_n sumn vcmi 1G
 
 * MIM bottom-plate and wire parasitics, estimated
-cbot_s2p s2p_bot 0 5.9f
-cbot_s2n s2n_bot 0 5.9f
-cbot_a1p a1p_bot 0 2.7f
-cbot_a1n a1n_bot 0 2.7f
-cbot_ci1p outp 0 48f
-cbot_ci1n outn 0 48f
+cbot_s2p s2p_bot 0 6f
+cbot_s2n s2n_bot 0 6f
+cbot_a1p a1p_bot 0 4f
+cbot_a1n a1n_bot 0 4f
+cbot_i1p i1p_bot 0 50f
+cbot_i1n i1n_bot 0 50f
 cbot_s1p s1p_bot 0 25f
 cbot_s1n s1n_bot 0 25f
 cw_outp outp 0 30f

@@ -1,7 +1,5 @@
 """power: the modulator's supply current at a mid-scale input, averaged after start-up."""
 
-import sys
-
 from . import measure, transient
 
 START = 32
@@ -25,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (transient.BenchError, measure.MeasureError) as error:
-        print(f"power: {error}", file=sys.stderr)
-        sys.exit(1)
+    transient.main("power", main)

@@ -1,7 +1,5 @@
 """startup: the modulator from a supply ramp, until its output common mode holds at vcm."""
 
-import sys
-
 import numpy as np
 
 from . import measure, swing, transient
@@ -71,8 +69,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (transient.BenchError, measure.MeasureError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    transient.main("startup", main)

@@ -4,10 +4,13 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from . import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_PERIOD = 1 / 512e3
@@ -170,3 +173,12 @@ def read_table(path, names):
     if data.ndim != 2 or data.shape[1] != len(wanted) or not np.all(np.isfinite(data)):
         raise BenchError(f"{path} is garbled")
     return {name: data[:, index] for index, name in enumerate(wanted)}
+
+
+def main(name, body):
+    """Run a bench's body and turn its failures into a message and a non-zero exit."""
+    try:
+        body()
+    except (BenchError, measure.MeasureError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

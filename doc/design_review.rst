@@ -39,8 +39,10 @@ Rows whose bench does not exist yet name it and stand in ``signoff/pending``.
        the OTA inputs leaves a loop open at DC and reads a railed OTA.
      - high
      - The OTA brings out its CMFB node. Each AC deck closes the common-mode loop with a
-       source of the CMFB capacitor's steady voltage in series with 1 TOhm from each
-       output, and the integrator's DC path is 1 TOhm with the vcm to vcmi shift.
+       source that senses the outputs and gives the CMFB capacitor's steady voltage, and
+       closes the integrator's DC path with a source of the vcm to vcmi shift. Both drive
+       through 1 GH. The plan's 1 TOhm was tried first and failed, because junction
+       leakage of a few pA at 85 C drops volts across it.
      - every AC deck prints its figures only when the output common mode is within
        10 mV of vcm
    * - 4

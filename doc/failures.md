@@ -13,3 +13,43 @@ The comparator drew 197 nA while holding at ff_hot, and each phase driver 184 nA
 ## Reset time constant read from the reference's recovery
 
 At ff_hot the switches bench gave 1.41 ns on one output and 0.13 ns on the other. The fourteen load gates drew their channel charge from the same 500 Ohm vcm net, which dipped by 20 mV, and the single-ended measure timed vcm's recovery rather than the switch. The idle load gates now have their own copy of vcm, and the time constant is taken from the differential tail.
+
+## 1 TOhm fixtures railed the OTA
+
+The first AC benches closed the common-mode and integrator loops at DC with sources in series with 1 TOhm. ngspice's default gmin already puts about 1 TOhm across every junction, which gave a 900 mV common-mode error at tt, and with gmin lowered the 0.3 to 2.6 pA of junction leakage on each minimum junction at 85 C still railed the outputs at ss_hot and ff_hot. Each fixture now senses its nodes with a behavioural source and drives the loop through 1 GH, a short at DC and open at every frequency measured. A fixture_error_mv figure gates every deck on the DC drop across those inductors.
+
+## Mirror ratios set by width were 8 to 13 % off
+
+SKY130's models change bin with device width, so a mirror scaled by width put a 15 mV error into the output common mode. Every mirror in the OTA and bias now uses one unit device, with ratios made by repeated or series instances.
+
+## First bias plan could rest at zero current
+
+vbnc and vbp each needed the other to conduct, so the bias had a second operating point with no current. Every branch is now a copy of the bench current, so there is no loop to start.
+
+## Loop-gain copies coupled through shared references
+
+The common-mode loop measurement showed a gain above 100 at 100 MHz, because the copies of the circuit that Tian's method needs shared their references and bias. Each copy now has its own.
+
+## Operating point with a 6 mV drop across a DC short
+
+One multi-copy operating point did not converge and ngspice accepted it anyway, with 6 mV across a 1 GH inductor and a -7.7 mV common-mode error that passed the 10 mV gate. The decks now give nodesets near the solution and print nothing unless the drop across every fixture inductor is under 0.01 mV.
+
+## OTA swing short at ss_hot
+
+With W/L 0.5 PMOS source units the gain fell 12 dB at 0.35 V per side at ss_hot. The units are now 6/4 with 3/1 cascodes and a 1.5/20 cascode-bias diode, which leaves 7.1 dB of drop at ss_hot and 3.3 dB at ss_cold. The 6 dB swing limit at ss_hot is still about 0.33 V per side, a little short of the 0.35 V planned. The integrator outputs reach about 0.3 V differential, so mod_dc keeps a wide swing margin.
+
+## Delay-cell model took the rise delay on falling edges
+
+R2 measured 21.96 ns in place of 22.44 ns at tt, because Verilator merged an if/else pair of timed assignments into one delay. The generated model now uses one delay expression, #(A ? rise : fall). Verilator also keeps only the first value of assign #(r, f), so the model is split between Icarus and Verilator with an ifdef.
+
+## Use after free in the Verilator shim of ngspice
+
+The installed verilator_shim.cpp frees its VerilatedContext when Cosim_setup returns, then reads and sets the simulation time through it at every step (valgrind found 60,120 invalid reads and writes). Small decks ran by luck, but a long transient could corrupt the phase timing without a message. The Makefile builds against a patched copy of the shim under build/cosim/shim, and fails if the installed shim changes or vlnggen does not use the copy.
+
+## Verilator build traps
+
+A comment that began with the word Verilator was read as a pragma (BADVLTPRAGMA), and an instance named cell collided with the SystemVerilog keyword. Both were renamed. vlnggen exits with 0 when its build fails, so the Makefile checks that the library exists.
+
+## Swing sweep took minutes
+
+The OTA swing limit was first taken from a DC sweep of the open-loop input in 1 uV steps, and with the sign-off start-up file (ngbehavior=hsa) every point of that sweep started with gmin stepping, so 10,001 points ran for minutes. The sweep now drives the input with a limited high-gain source so that the output follows a swept target, which needs 131 points of 20 mV and takes about 30 s.
