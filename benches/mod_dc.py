@@ -29,6 +29,22 @@ def integrator_samples(wave, vdd, cycles):
     return y1, y2, bits
 
 
+def ideal_reference(vin, y1, y2):
+    """The ideal loop over the counted cycles, from the circuit's own integrator state at the end of the start cycles.
+
+    At a rational DC input the loop has several limit cycles, and which one it settles into depends on
+    its state after start-up, so the ideal loop must start where the circuit is to be driven identically.
+    """
+    return loop.run(np.full(COUNTED, vin), y1_start=y1[START - 1], y2_start=y2[START - 1])
+
+
+def rms_ratios(vin, y1, y2):
+    """rms of the circuit's y1 and y2 over the counted cycles, each over that of the ideal reference."""
+    _, model_y1, model_y2 = ideal_reference(vin, y1, y2)
+    counted = slice(START, START + COUNTED)
+    return measure.rms_ratio(y1[counted], model_y1), measure.rms_ratio(y2[counted], model_y2)
+
+
 def main():
     conditions = transient.Conditions.from_environment()
     vin = transient.input_volts()
@@ -46,21 +62,21 @@ def main():
     y1, y2, bits = integrator_samples(wave, conditions.vdd, cycles)
 
     counted = slice(START, cycles)
-    reference = loop.dc(vin, START, COUNTED)
-    _, model_y1, model_y2 = loop.run(np.full(cycles, vin))
+    ideal_bits, _, _ = ideal_reference(vin, y1, y2)
+    y1_ratio, y2_ratio = rms_ratios(vin, y1, y2)
     largest = max(np.max(np.abs(y1[counted])), np.max(np.abs(y2[counted])))
     figures = {
         "bit_mean": np.mean(bits[counted]),
         "error_fs": np.mean(bits[counted]) - vin / transient.FULL_SCALE,
         "y1_rms_v": measure.rms(y1[counted]),
         "y2_rms_v": measure.rms(y2[counted]),
-        "y1_rms_ratio": measure.rms_ratio(y1[counted], model_y1[counted]),
-        "y2_rms_ratio": measure.rms_ratio(y2[counted], model_y2[counted]),
+        "y1_rms_ratio": y1_ratio,
+        "y2_rms_ratio": y2_ratio,
         "y1_peak_v": np.max(np.abs(y1[counted])),
         "y2_peak_v": np.max(np.abs(y2[counted])),
         "swing_limit_v": limit,
         "swing_margin_v": limit - largest,
-        "ideal_bit_mean": reference["mean"],
+        "ideal_bit_mean": np.mean(ideal_bits),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -58,7 +58,8 @@ Rows whose bench does not exist yet name it and stand in ``signoff/pending``.
        agreement and the swing row all pass.
      - medium
      - ``mod_dc`` samples y1 at the end of each P1 and y2 at the end of each P2 and prints
-       the rms of each over that of the ideal loop driven the same way.
+       the rms of each over that of the ideal loop driven the same way, which starts from
+       the circuit's own state after the 32 start cycles.
      - ``y1_rms_ratio`` and ``y2_rms_ratio`` rows, 0.7 to 1.4 at every corner
    * - 6
      - The settling budget left out the feedback network's load (Ci1 in series with
@@ -126,7 +127,10 @@ Rows whose bench does not exist yet name it and stand in ``signoff/pending``.
 Second reading
 --------------
 
-A second reading of the plan worked one more case through it.
+A second reading of the plan worked one more case through it. The SQNR figures in it
+come from the ideal loop equations of ``model/loop.py`` at -6 dBFS, with a Hann-windowed
+FFT of 65,536 points in the 1 kHz band. That calculation was run by hand and is not part
+of CI.
 
 .. list-table::
    :header-rows: 1
@@ -139,11 +143,17 @@ A second reading of the plan worked one more case through it.
      - Covered by
    * - 15
      - Cs2 that never transfers charge leaves y2 at zero and a first-order loop
-       (about 54 dB SQNR). Its DC mean is within 0.01 of the input, so ``conversion``,
+       (58.6 dB SQNR at -6 dBFS in the ideal loop with k2 = 0). Its DC mean is within 0.01 of the input, so ``conversion``,
        ``model_agreement`` and ``integrator_swing`` pass, and the ``sndr`` row runs the
        intact model.
      - high
      - The rms of y1 and y2 against the ideal loop are figures of ``mod_dc``, held by
-       binding rows at every corner and also at +-0.3 V at ss_cold.
+       binding rows at every corner and also at +-0.3 V at ss_cold. In the ideal loop with a
+       fault they fail a dead second integrator at every input, a missing first adder
+       weight at +-0.2 V, and either adder weight doubled at +-0.3 V. They do not see a
+       weight off by two at -0.2, 0 and 0.2 V, where these limit cycles do not move, nor a
+       halved second weight at +-0.3 V. Either weight off by two costs 1.7 to 4.5 dB of
+       SQNR from 84.7 dB, so the loop still converts, and the halved weight stands as a
+       listed miss.
      - ``y1_rms_ratio``, ``y2_rms_ratio``, ``y1_rms_ratio_overload`` and
-       ``y2_rms_ratio_overload`` rows
+       ``y2_rms_ratio_overload`` rows, and ``tests/test_mod_dc.py``

@@ -28,31 +28,3 @@ def test_half_scale_tone_stays_inside_the_planned_swings():
 def test_clipping_holds_each_integrator():
     _, y1, y2 = loop.run(np.full(64, 0.39), swing=0.1)
     assert np.max(np.abs(y1)) == pytest.approx(0.1) and np.max(np.abs(y2)) == pytest.approx(0.1)
-
-
-def ratios(vin, **wrong):
-    nominal, faulty = loop.dc(vin, 32, 256), loop.dc(vin, 32, 256, **wrong)
-    return faulty["y1_rms"] / nominal["y1_rms"], faulty["y2_rms"] / nominal["y2_rms"]
-
-
-@pytest.mark.parametrize("vin", [-0.2, 0.0, 0.2, -0.3, 0.3])
-def test_rms_ratios_see_a_dead_second_integrator(vin):
-    assert ratios(vin, k2=0.0)[1] == 0.0
-
-
-@pytest.mark.parametrize("vin", [-0.2, 0.2])
-def test_rms_ratios_see_a_missing_first_adder_weight(vin):
-    assert ratios(vin, a1=0.0)[0] > 1.4
-
-
-@pytest.mark.parametrize("vin", [-0.3, 0.3])
-@pytest.mark.parametrize("a2, low, high", [(4.0, 0.6, 0.7), (16.0, 1.8, 1.9)])
-def test_rms_ratios_see_a_second_adder_weight_off_by_two_at_overload(vin, a2, low, high):
-    assert low < ratios(vin, a2=a2)[1] < high
-
-
-@pytest.mark.parametrize("vin", [-0.2, 0.0, 0.2])
-def test_rms_ratios_miss_an_adder_weight_off_by_two_at_the_locked_inputs(vin):
-    # listed as a blind spot in the design review: the limit cycles at these inputs do not move
-    assert ratios(vin, a2=16.0) == pytest.approx((1.0, 1.0))
-    assert ratios(vin, a1=4.0) == pytest.approx((1.0, 1.0))

@@ -1,0 +1,100 @@
+import numpy as np
+import pytest
+
+from benches import mod_dc, transient
+from model import loop
+
+VDD = 1.8
+PERIOD = transient.CLOCK_PERIOD
+
+
+def pulses(time, starts, stops):
+    """A logic waveform high from each start to its stop, with 0.2 ns edges."""
+    corners = np.sort(np.concatenate([starts, starts + 0.2e-9, stops, stops + 0.2e-9]))
+    levels = np.tile([0.0, VDD, VDD, 0.0], len(starts))
+    return np.interp(time, corners, levels)
+
+
+def waveform(y1, y2, bits):
+    """Phases, outputs and dout as the modulator gives them: y1 held late in each P1, y2 late in each P2."""
+    cycles = len(bits)
+    time = np.arange(0, cycles * 2 * PERIOD + PERIOD, 0.5e-9)
+    p1_start = np.arange(cycles) * 2 * PERIOD + 26e-9
+    p1_end = np.arange(cycles) * 2 * PERIOD + PERIOD
+    p2_start, p2_end = p1_start + PERIOD, p1_end + PERIOD
+    corners, levels = [], []
+    for start, end, value in [*zip(p1_start, p1_end, y1), *zip(p2_start, p2_end, y2)]:
+        corners += [start, start + 100e-9, end + 1e-9, end + 5e-9]
+        levels += [0.0, value, value, 0.0]
+    order = np.argsort(corners)
+    output = np.interp(time, np.array(corners)[order], np.array(levels)[order])
+    dout = np.interp(time, np.repeat(p1_end, 2) + np.tile([0.1e-9, 0.3e-9], cycles),
+                     np.repeat(np.where(bits > 0, VDD, 0.0), 2))
+    return {"time": time, "v(xmod.outp)": VDD / 2 + output / 2, "v(xmod.outn)": VDD / 2 - output / 2,
+            "v(ph1)": pulses(time, p1_start, p1_end), "v(ph2)": pulses(time, p2_start, p2_end),
+            "v(dclk)": pulses(time, p1_end, p2_end), "v(dout)": dout}
+
+
+def test_integrator_samples_take_each_integrator_at_the_end_of_its_phase():
+    y1 = np.array([0.11, -0.23, 0.31, 0.05])
+    y2 = np.array([-0.02, 0.07, -0.13, 0.17])
+    bits = np.array([1.0, -1.0, -1.0, 1.0])
+    got_y1, got_y2, got_bits = mod_dc.integrator_samples(waveform(y1, y2, bits), VDD, 4)
+    assert got_y1 == pytest.approx(y1, abs=1e-9)
+    assert got_y2 == pytest.approx(y2, abs=1e-9)
+    assert list(got_bits) == list(bits)
+
+
+def test_integrator_samples_refuse_a_short_run():
+    wave = waveform(np.zeros(3), np.zeros(3), np.ones(3))
+    with pytest.raises(transient.BenchError):
+        mod_dc.integrator_samples(wave, VDD, 4)
+
+
+def circuit(vin, **wrong):
+    """An ideal loop with a fault in it, standing in for the transistor modulator over the whole run."""
+    _, y1, y2 = loop.run(np.full(mod_dc.START + mod_dc.COUNTED, vin), **wrong)
+    return y1, y2
+
+
+@pytest.mark.parametrize("vin", [-0.3, -0.2, 0.0, 0.2, 0.3])
+def test_rms_ratios_of_a_sound_loop_are_one(vin):
+    assert mod_dc.rms_ratios(vin, *circuit(vin)) == pytest.approx((1.0, 1.0))
+
+
+def test_rms_ratios_follow_the_circuit_into_another_limit_cycle():
+    # Started from another state, the loop at 0.2 V settles into a limit cycle with 1.76 times the
+    # y2 rms of the one reached from zero, and the reference must follow it there.
+    _, y1, y2 = loop.run(np.full(mod_dc.START + mod_dc.COUNTED, 0.2), y1_start=-0.05, y2_start=-0.025)
+    zero_start = loop.dc(0.2, mod_dc.START, mod_dc.COUNTED)["y2_rms"]
+    assert np.sqrt(np.mean(y2[mod_dc.START:] ** 2)) / zero_start == pytest.approx(1.756, abs=0.01)
+    assert mod_dc.rms_ratios(0.2, y1, y2) == pytest.approx((1.0, 1.0))
+
+
+@pytest.mark.parametrize("vin", [-0.3, -0.2, 0.0, 0.2, 0.3])
+def test_rms_ratios_see_a_dead_second_integrator(vin):
+    assert mod_dc.rms_ratios(vin, *circuit(vin, k2=0.0))[1] == 0.0
+
+
+@pytest.mark.parametrize("vin", [-0.2, 0.2])
+def test_rms_ratios_see_a_missing_first_adder_weight(vin):
+    assert mod_dc.rms_ratios(vin, *circuit(vin, a1=0.0))[0] > 1.4
+
+
+@pytest.mark.parametrize("vin", [-0.3, 0.3])
+@pytest.mark.parametrize("wrong", [{"a2": 16.0}, {"a1": 4.0}])
+def test_rms_ratios_see_a_doubled_adder_weight_at_overload(vin, wrong):
+    assert mod_dc.rms_ratios(vin, *circuit(vin, **wrong))[1] > 1.4
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a halved second adder weight leaves the y2 rms at +-0.3 V unchanged")
+@pytest.mark.parametrize("vin", [-0.3, 0.3])
+def test_rms_ratios_see_a_halved_second_adder_weight_at_overload(vin):
+    assert mod_dc.rms_ratios(vin, *circuit(vin, a2=4.0))[1] < 0.7
+
+
+@pytest.mark.parametrize("vin", [-0.2, 0.0, 0.2])
+def test_rms_ratios_miss_a_wrong_adder_weight_at_the_locked_inputs(vin):
+    # a blind spot entered in the design review: these limit cycles do not move with the weights
+    for wrong in ({"a2": 16.0}, {"a2": 4.0}, {"a1": 4.0}):
+        assert mod_dc.rms_ratios(vin, *circuit(vin, **wrong)) == pytest.approx((1.0, 1.0))

@@ -53,3 +53,7 @@ A comment that began with the word Verilator was read as a pragma (BADVLTPRAGMA)
 ## Swing sweep took minutes
 
 The OTA swing limit was first taken from a DC sweep of the open-loop input in 1 uV steps, and with the sign-off start-up file (ngbehavior=hsa) every point of that sweep started with gmin stepping, so 10,001 points ran for minutes. The sweep now drives the input with a limited high-gain source so that the output follows a swept target, which needs 131 points of 20 mV and takes about 30 s.
+
+## y2 rms ratio read the limit cycle, not the circuit
+
+The first whole sign-off run (commit c008229, `signoff run signoff/tokeel.toml` in CI) failed the y2_rms_ratio row with 1.61 at tt and -0.2 V, and 3 of its 12 values were outside 0.7 to 1.4. The circuit was sound: a regression of each integrator's steps on the bits gave k1 and k2 within 0.2 % of 1/2 and 1/4 at every corner. The reference was the cause. It was the ideal loop started from zero, and at a rational DC input the loop has several limit cycles, so which one it is in after the 32 start cycles depends on its state. The circuit reaches cycle 32 from its own reset and operating point, in another cycle of the same loop with up to 1.8 times the y2 rms. The reference now starts from the circuit's own y1 and y2 at the end of the start cycles. On the waveforms of that run this gives ratios from 0.915 to 1.041.
