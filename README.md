@@ -38,7 +38,31 @@ so NTF = (1 - z^-1)^2 and STF = 1. The phase generator (rtl/phasegen.sv) divides
 
 Only SIGNOFF PASS is signed off. The project currently ends its sign-off run with SIGNOFF OPEN: every row that is not met yet, and every part that is not built yet, stands in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+Each figure below is the worst of its row over the corners (tt, ss_cold, ss_hot, ff_hot) from `signoff run signoff/tokeel.toml`, run by `.ci/run` on a clean clone of commit 10c9513. Every block is simulated from its schematic, with estimated junction areas and wire loads, and no layout is drawn yet. The rows that the specification sets on the extracted OTA are therefore met on the schematic only so far.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| SNDR at -6 dBFS in the 1 kHz band (model) | at least 72 dB | | | open: the model is not built |
+| Supply current at typical | at most 25 uA | 8.64 uA transistors alone | tt | open: the phase generator's flow estimate is missing |
+| First-integrator settling error | at most 0.1 % | 0.00025 % | ss_hot | met (schematic) |
+| OTA phase margin, integrator 1 | at least 55 deg | 87.4 deg | ff_hot | met (schematic) |
+| OTA DC gain | at least 60 dB | 67.5 dB | ff_hot | met (schematic) |
+| OTA offset sigma, 30 samples | at most 4 mV | 2.10 mV | tt | met (schematic) |
+| Conversion at -0.2, 0 and 0.2 V, typical | at most 0.02 FS | 0 FS | tt | met (transistors) |
+| Conversion at -0.2, 0 and 0.2 V | at most 0.02 FS | 0 FS | every corner | met (transistors) |
+| Model agreement at -0.2, 0 and 0.2 V | at most 0.02 FS | | | open: the model is not built |
+| Integrator swing margin | at least 0 V | 0.401 V | ss_hot, -0.2 V | met (transistors) |
+| CMFB loop phase margin | at least 45 deg | 95.6 deg | ss_cold | met (schematic) |
+| Start-up | at most 100 us | 43.2 us | ss_hot | met (transistors) |
+| Phase generator bench, reset test, flow slack and routing | | | | open: not built |
+| OTA tail source-drain voltage (project) | at least 0.15 V | 0.478 V | ss_cold | met (schematic) |
+| OTA phase margin, integrator 2 (project) | at least 45 deg | 85.0 deg | ff_hot | met (schematic) |
+| y1 and y2 rms over the ideal loop (project) | 0.7 to 1.4 | 0.963 and 0.915 | ff_hot, 0.2 V | met (transistors) |
+| Swing margin, conversion and rms ratios at ±0.3 V (project) | as above | 0.532 V, 0 FS, 0.999 and 0.998 | ss_cold | met (transistors) |
+| Comparator decision with 1 mV (project) | at most 4.5 ns | 3.10 ns | ss_cold | met (schematic) |
+| OTA output reset time constant (project) | 2 ns at tt and ff_hot, 5 ns at ss | 0.34 ns and 2.14 ns | tt, ss_cold | met (schematic) |
+
+The stretch rows (78 dB SNDR at typical, 12 uA, and the in-band noise estimate) wait for the model and the flow. At tt the modulator converts 0.2 V to a bitstream mean of exactly 0.5 in the 256 counted cycles (mod_dc in the same run).
 
 ## Ports
 
@@ -81,4 +105,4 @@ Run the tests and the sign-off, as CI does:
 
     .ci/run
 
-`.ci/run` installs the pinned Python packages and calls `make test`, which builds the d_cosim libraries, runs the pytest suite, runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. CI_TIME
+`.ci/run` installs the pinned Python packages and calls `make test`, which builds the d_cosim libraries, runs the pytest suite, runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. On a clean clone of commit 10c9513 it took 23.9 minutes on 8 cores. One whole-modulator transient of mod_dc (288 cycles) took 7.9 minutes in `signoff sim signoff/tokeel.toml mod_dc --corner tt --at vin=0.1`, and the sign-off run holds 14 of them.

@@ -4,23 +4,23 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## Comparator repeated its last decision
 
-A NAND SR latch sat directly on the StrongARM latch nodes, and every strobe returned the held state (one wrong decision in two at tt, and the decision measures found no edge). A NAND input loads its latch node more while that NAND's output is low, so the two latch nodes differed by a few fF, which is an offset that follows the held state and is well over 1 mV. Minimum inverters now sit on both latch nodes, which both see a high input during precharge and so load them equally, and a NOR SR latch follows them.
+A NAND SR latch sat directly on the StrongARM latch nodes, and every strobe returned the held state (`signoff sim signoff/tokeel.toml comparator --corner tt` gave wrong_decisions = 1 of 2, and its decision measures found no edge). A NAND input loads its latch node more while that NAND's output is low, so the two latch nodes differed by a few fF, which is an offset that follows the held state and is well over 1 mV. Minimum inverters now sit on both latch nodes, which both see a high input during precharge and so load them equally, and a NOR SR latch follows them.
 
 ## Comparator and drivers leaked at ff_hot
 
-The comparator drew 197 nA while holding at ff_hot, and each phase driver 184 nA. Their L 0.15 pfet_01v8 devices that stay off with the full supply across them leak about 50 nA/um at ff and 85 C. These PMOS are now at L 0.25, which brought the comparator to 1.3 nA and a driver to about 0.1 nA, and moved the decision at ff_hot from 0.49 to 0.67 ns and the driver edge at ss_cold from 0.54 to 0.79 ns.
+The comparator drew 197 nA while holding at ff_hot (comparator bench, hold_current_na), and each phase driver 184 nA (switches bench, driver_idle_na). Their L 0.15 pfet_01v8 devices that stay off with the full supply across them leak about 50 nA/um at ff and 85 C. These PMOS are now at L 0.25. The same two benches then gave 1.3 nA for the comparator and 0.13 nA for a driver at ff_hot, with the decision at ff_hot moved from 0.49 to 0.67 ns and the driver edge at ss_cold from 0.54 to 0.79 ns.
 
 ## Reset time constant read from the reference's recovery
 
-At ff_hot the switches bench gave 1.41 ns on one output and 0.13 ns on the other. The fourteen load gates drew their channel charge from the same 500 Ohm vcm net, which dipped by 20 mV, and the single-ended measure timed vcm's recovery rather than the switch. The idle load gates now have their own copy of vcm, and the time constant is taken from the differential tail.
+At ff_hot the switches bench gave a reset time constant of 1.41 ns on one output and 0.13 ns on the other. The fourteen load gates drew their channel charge from the same 500 Ohm vcm net, which dipped by 20 mV, and the single-ended measure timed vcm's recovery rather than the switch. The idle load gates now have their own copy of vcm, and the time constant is taken from the differential tail.
 
 ## 1 TOhm fixtures railed the OTA
 
-The first AC benches closed the common-mode and integrator loops at DC with sources in series with 1 TOhm. ngspice's default gmin already puts about 1 TOhm across every junction, which gave a 900 mV common-mode error at tt, and with gmin lowered the 0.3 to 2.6 pA of junction leakage on each minimum junction at 85 C still railed the outputs at ss_hot and ff_hot. Each fixture now senses its nodes with a behavioural source and drives the loop through 1 GH, a short at DC and open at every frequency measured. A fixture_error_mv figure gates every deck on the DC drop across those inductors.
+The first AC benches closed the common-mode and integrator loops at DC with sources in series with 1 TOhm. ngspice's default gmin already puts about 1 TOhm across every junction, which gave a 900 mV common-mode error in ota_ac at tt, and with gmin lowered the 0.3 to 2.6 pA of junction leakage on each minimum junction at 85 C still railed the outputs at ss_hot and ff_hot. Each fixture now senses its nodes with a behavioural source and drives the loop through 1 GH, a short at DC and open at every frequency measured. A fixture_error_mv figure gates every deck on the DC drop across those inductors.
 
 ## Mirror ratios set by width were 8 to 13 % off
 
-SKY130's models change bin with device width, so a mirror scaled by width put a 15 mV error into the output common mode. Every mirror in the OTA and bias now uses one unit device, with ratios made by repeated or series instances.
+SKY130's models change bin with device width, so a mirror scaled by width put a 15 mV error into the output common mode (ota_ac, cm_error_mv at tt). Every mirror in the OTA and bias now uses one unit device, with ratios made by repeated or series instances.
 
 ## First bias plan could rest at zero current
 
@@ -28,23 +28,23 @@ vbnc and vbp each needed the other to conduct, so the bias had a second operatin
 
 ## Loop-gain copies coupled through shared references
 
-The common-mode loop measurement showed a gain above 100 at 100 MHz, because the copies of the circuit that Tian's method needs shared their references and bias. Each copy now has its own.
+The first ota_cmloop deck showed a loop gain above 100 at 100 MHz, because the copies of the circuit that Tian's method needs shared their references and bias. Each copy now has its own.
 
 ## Operating point with a 6 mV drop across a DC short
 
-One multi-copy operating point did not converge and ngspice accepted it anyway, with 6 mV across a 1 GH inductor and a -7.7 mV common-mode error that passed the 10 mV gate. The decks now give nodesets near the solution and print nothing unless the drop across every fixture inductor is under 0.01 mV.
+One operating point of a multi-copy loop deck did not converge and ngspice accepted it anyway, with 6 mV across a 1 GH inductor and a -7.7 mV common-mode error that passed the 10 mV gate. The decks now give nodesets near the solution and print nothing unless the drop across every fixture inductor is under 0.01 mV.
 
 ## OTA swing short at ss_hot
 
-With W/L 0.5 PMOS source units the gain fell 12 dB at 0.35 V per side at ss_hot. The units are now 6/4 with 3/1 cascodes and a 1.5/20 cascode-bias diode, which leaves 7.1 dB of drop at ss_hot and 3.3 dB at ss_cold. The 6 dB swing limit at ss_hot is still about 0.33 V per side, a little short of the 0.35 V planned. The integrator outputs reach about 0.3 V differential, so mod_dc keeps a wide swing margin.
+With W/L 0.5 PMOS source units the incremental gain fell 12 dB at 0.35 V per side at ss_hot, in a DC sweep of the OTA outside the sign-off benches. The units are now 6/4 with 3/1 cascodes and a 1.5/20 cascode-bias diode, which leaves 7.1 dB of drop at ss_hot and 3.3 dB at ss_cold in the same sweep. The 6 dB swing limit at ss_hot is still about 0.33 V per side, a little short of the 0.35 V planned. The integrator outputs reach about 0.3 V differential, so mod_dc keeps a wide swing margin (swing_margin_v in the sign-off run).
 
 ## Delay-cell model took the rise delay on falling edges
 
-R2 measured 21.96 ns in place of 22.44 ns at tt, because Verilator merged an if/else pair of timed assignments into one delay. The generated model now uses one delay expression, #(A ? rise : fall). Verilator also keeps only the first value of assign #(r, f), so the model is split between Icarus and Verilator with an ifdef.
+In tests/test_phasegen_cosim.py R2 measured 21.96 ns in place of 22.44 ns at tt, because Verilator merged an if/else pair of timed assignments into one delay. The generated model now uses one delay expression, #(A ? rise : fall). Verilator also keeps only the first value of assign #(r, f), so the model is split between Icarus and Verilator with an ifdef.
 
 ## Use after free in the Verilator shim of ngspice
 
-The installed verilator_shim.cpp frees its VerilatedContext when Cosim_setup returns, then reads and sets the simulation time through it at every step (valgrind found 60,120 invalid reads and writes). Small decks ran by luck, but a long transient could corrupt the phase timing without a message. The Makefile builds against a patched copy of the shim under build/cosim/shim, and fails if the installed shim changes or vlnggen does not use the copy.
+The installed verilator_shim.cpp frees its VerilatedContext when Cosim_setup returns, then reads and sets the simulation time through it at every step (valgrind on ngspice running the tt deck of tests/test_phasegen_cosim.py found 60,120 invalid reads and writes). Small decks ran by luck, but a long transient could corrupt the phase timing without a message. The Makefile builds against a patched copy of the shim under build/cosim/shim, and fails if the installed shim changes or vlnggen does not use the copy.
 
 ## Verilator build traps
 
@@ -52,7 +52,7 @@ A comment that began with the word Verilator was read as a pragma (BADVLTPRAGMA)
 
 ## Swing sweep took minutes
 
-The OTA swing limit was first taken from a DC sweep of the open-loop input in 1 uV steps, and with the sign-off start-up file (ngbehavior=hsa) every point of that sweep started with gmin stepping, so 10,001 points ran for minutes. The sweep now drives the input with a limited high-gain source so that the output follows a swept target, which needs 131 points of 20 mV and takes about 30 s.
+The OTA swing limit was first taken from a DC sweep of the open-loop input in 1 uV steps, and with the sign-off start-up file (ngbehavior=hsa) every point of that sweep started with gmin stepping, so 10,001 points ran for minutes in a `signoff sim` of mod_dc at tt. The sweep now drives the input with a limited high-gain source so that the output follows a swept target, which needs 131 points of 20 mV at tt and took about 30 s there.
 
 ## y2 rms ratio read the limit cycle, not the circuit
 
