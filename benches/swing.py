@@ -50,16 +50,15 @@ def limit(conditions):
     """Largest differential output, both sides, at which the incremental gain is within 6 dB of its zero-output value."""
     output = conditions.folder / "swing.data"
     transient.simulate(conditions, "swing", deck(conditions, output))
-    path = output
-    lines = path.read_text().splitlines() if path.is_file() else []
+    lines = output.read_text().splitlines() if output.is_file() else []
     if len(lines) < 3:
-        raise transient.BenchError(f"{path} holds no sweep")
+        raise transient.BenchError(f"{output} holds no sweep")
     try:
         data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
     except ValueError as error:
-        raise transient.BenchError(f"{path}: {error}") from None
+        raise transient.BenchError(f"{output}: {error}") from None
     if data.ndim != 2 or data.shape[1] != 3:
-        raise transient.BenchError(f"{path} is garbled")
+        raise transient.BenchError(f"{output} is garbled")
     vout, vin = data[:, 1], data[:, 2]
     if np.any(np.diff(vin) <= 0):
         raise transient.BenchError("the input of the swing sweep does not rise with the output")

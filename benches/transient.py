@@ -99,10 +99,10 @@ def deck(conditions, title, sources, stop, probes, output, step=20e-9):
     ])
 
 
-def references(supply="{vdd}"):
+def references():
     """Bench references and bias, each through its source impedance."""
     return "\n".join([
-        f"vsupply vdd 0 {supply}",
+        "vsupply vdd 0 {vdd}",
         "vcmsrc vcm_source 0 {vdd/2}",
         "rcm vcm_source vcm 500",
         f"vcmisrc vcmi_source 0 {VCMI}",
