@@ -24,40 +24,55 @@ xinn2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1.25 ad=2.9 as=2.9 
 xinn3 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xinn4 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* top current sources, three units a side
+* top current sources, five units a side
+* 2.5 uA against the 1.5 uA half tail, so a fully steered tail still leaves the NMOS
+* cascode 1 uA and it never cuts off at the start of a phase.
 xtopp1 topp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtopp2 topp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtopp3 topp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtopp4 topp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtopp5 topp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtopn1 topn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtopn2 topn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtopn3 topn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtopn4 topn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtopn5 topn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* PMOS cascodes, three units a side at the bias replica's current density
+* PMOS cascodes, one unit a source unit, at the bias replica's current density
 * W/L 3 leaves about 0.1 V of saturation voltage at the top of the output swing.
 xcaspp1 outp vbpc topp vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcaspp2 outp vbpc topp vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcaspp3 outp vbpc topp vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcaspp4 outp vbpc topp vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcaspp5 outp vbpc topp vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcaspn1 outn vbpc topn vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcaspn2 outn vbpc topn vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcaspn3 outn vbpc topn vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcaspn4 outn vbpc topn vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcaspn5 outn vbpc topn vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* NMOS cascodes, W/L 3 for a low saturation voltage at the bottom of the swing
-xcasnp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcasnn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* NMOS cascodes, W/L 3 for a low saturation voltage at the bottom of the swing, L 2 for
+* output resistance at the 2.5 uA branch current
+xcasnp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcasnn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* folding sinks, three 1 uA units a side, L 10 for flicker noise
+* folding sinks, four 1 uA units a side, L 10 for flicker noise
+* Each side sinks 2.5 uA of top source and half the 3 uA tail, which is exactly four
+* units at the density of their replica in the bias.
 * All of them take their gate from cmfb, which the CMFB holds near vbn, the gate of their
 * replica in the bias. Using every unit gives the most transconductance to the CMFB and so
 * the smallest common-mode error for a given mirror mismatch.
 xsinkp1 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsinkp2 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsinkp3 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsinkp4 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsinkn1 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsinkn2 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsinkn3 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsinkn4 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * CMFB holding capacitors, 150 fF, bottom plate on the output
-* large enough against the 1.7 pF of sink gates on cmfb, small against the integrator load
+* large enough against the 2.3 pF of sink gates on cmfb, small against the integrator load
 xccp cmfb outp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xccn cmfb outn sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
