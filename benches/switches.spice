@@ -1,4 +1,4 @@
-Switch on-resistance, output reset time constant and phase driver edges
+Switch on-resistance and time constants, output reset and phase driver edges
 
 * switch and driver sizes
 .param wn_rout=4 wp_rout=16
@@ -89,6 +89,74 @@ xfb4 vdd vss vload vload en enb tgate wn={wn_fb} wp={wp_fb}
 xs4 vdd vss vload vload en enb tgate wn={wn_samp} wp={wp_samp}
 xs5 vdd vss vload vload en enb tgate wn={wn_samp} wp={wp_samp}
 
+* sampling time constants, each switch size on the largest capacitor it charges
+* The switches stay on, and the control section steps the common level through the
+* range of the modulator's signals and references and reads each time constant from an
+* AC analysis there.
+.csparam vcm_level={vcm}
+vlevel level 0 dc {vcm} ac 1
+vsample sample_src 0 {vdd}
+rsample sample_src sample 1k
+xdrvs vdd vss sample ens enbs driver wn={wn_drv} wp={wp_drv}
+
+* wn=1 wp=1 on Ca2, which it samples from outp
+rc_n1_p1 level c_n1_p1_ref 500
+xs_n1_p1 vdd vss c_n1_p1 c_n1_p1_ref ens enbs tgate wn=1 wp=1
+xc_n1_p1a c_n1_p1 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_n1_p1b c_n1_p1 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_n1_p1c c_n1_p1 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_n1_p1d c_n1_p1 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_n1_p1e c_n1_p1 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_n1_p1f c_n1_p1 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_n1_p1g c_n1_p1 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_n1_p1h c_n1_p1 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+cb_n1_p1 c_n1_p1 vss 14f
+
+* wn=0.5 wp=1 on a CMFB refresh capacitor
+rc_n05_p1 level c_n05_p1_ref 500
+xs_n05_p1 vdd vss c_n05_p1 c_n05_p1_ref ens enbs tgate wn=0.5 wp=1
+xc_n05_p1 c_n05_p1 vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+cb_n05_p1 c_n05_p1 vss 2.2f
+
+* wn=0.5 wp=2 on Ca0, which it takes to vcm in the sum slot
+rc_n05_p2 level c_n05_p2_ref 500
+xs_n05_p2 vdd vss c_n05_p2 c_n05_p2_ref ens enbs tgate wn=0.5 wp=2
+xc_n05_p2 c_n05_p2 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+cb_n05_p2 c_n05_p2 vss 2f
+
+* wn=1 wp=4 on Ca1, which it takes to vcm in the sum slot
+rc_n1_p4 level c_n1_p4_ref 500
+xs_n1_p4 vdd vss c_n1_p4 c_n1_p4_ref ens enbs tgate wn=1 wp=4
+xc_n1_p4a c_n1_p4 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_n1_p4b c_n1_p4 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+cb_n1_p4 c_n1_p4 vss 4f
+
+* wn=2 wp=4 on Cs1, which it samples from the input or a reference
+rc_n2_p4 level c_n2_p4_ref 500
+xs_n2_p4 vdd vss c_n2_p4 c_n2_p4_ref ens enbs tgate wn=2 wp=4
+xc_n2_p4 c_n2_p4 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+cb_n2_p4 c_n2_p4 vss 25f
+
+* wn=4 wp=8 on Ci1, which it joins to outp
+rc_n4_p8 level c_n4_p8_ref 500
+xs_n4_p8 vdd vss c_n4_p8 c_n4_p8_ref ens enbs tgate wn=4 wp=8
+xc_n4_p8a c_n4_p8 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc_n4_p8b c_n4_p8 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+cb_n4_p8 c_n4_p8 vss 50f
+
+* wn=4 wp=16 on Ca2, which it takes to vcm in the sum slot
+rc_n4_p16 level c_n4_p16_ref 500
+xs_n4_p16 vdd vss c_n4_p16 c_n4_p16_ref ens enbs tgate wn=4 wp=16
+xc_n4_p16a c_n4_p16 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_n4_p16b c_n4_p16 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_n4_p16c c_n4_p16 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_n4_p16d c_n4_p16 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_n4_p16e c_n4_p16 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_n4_p16f c_n4_p16 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_n4_p16g c_n4_p16 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xc_n4_p16h c_n4_p16 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+cb_n4_p16 c_n4_p16 vss 14f
+
 .tran 0.01n 90n
 
 * on-resistance with the switches closed
@@ -127,4 +195,80 @@ xs5 vdd vss vload vload en enb tgate wn={wn_samp} wp={wp_samp}
 .meas tran idle_low avg par('-i(vddd)') from=75n to=90n
 .meas tran driver_idle_na param='max(idle_high, idle_low)*1e9'
 
+.control
+* sampling time constants from vcm - 0.2 V to vcm + 0.2 V in 12.5 mV steps, in ns
+* Each is the largest over the levels, and the variables keep it from one AC plot to the next.
+set tau_n1_p1 = 0
+set tau_n05_p1 = 0
+set tau_n05_p2 = 0
+set tau_n1_p4 = 0
+set tau_n2_p4 = 0
+set tau_n4_p8 = 0
+set tau_n4_p16 = 0
+foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+  let level = vcm_level - 0.2 + 0.0125*$step
+  alter vlevel dc = $&level
+  ac lin 1 100k 100k
+  let tau = real(1e9*imag(1/v(c_n1_p1))/(2*pi*frequency))
+  if tau gt $tau_n1_p1
+    set tau_n1_p1 = "$&tau"
+  end
+  let tau = real(1e9*imag(1/v(c_n05_p1))/(2*pi*frequency))
+  if tau gt $tau_n05_p1
+    set tau_n05_p1 = "$&tau"
+  end
+  let tau = real(1e9*imag(1/v(c_n05_p2))/(2*pi*frequency))
+  if tau gt $tau_n05_p2
+    set tau_n05_p2 = "$&tau"
+  end
+  let tau = real(1e9*imag(1/v(c_n1_p4))/(2*pi*frequency))
+  if tau gt $tau_n1_p4
+    set tau_n1_p4 = "$&tau"
+  end
+  let tau = real(1e9*imag(1/v(c_n2_p4))/(2*pi*frequency))
+  if tau gt $tau_n2_p4
+    set tau_n2_p4 = "$&tau"
+  end
+  let tau = real(1e9*imag(1/v(c_n4_p8))/(2*pi*frequency))
+  if tau gt $tau_n4_p8
+    set tau_n4_p8 = "$&tau"
+  end
+  let tau = real(1e9*imag(1/v(c_n4_p16))/(2*pi*frequency))
+  if tau gt $tau_n4_p16
+    set tau_n4_p16 = "$&tau"
+  end
+end
+alter vlevel dc = $&vcm_level
+
+set tau_sample_max = 0
+echo "tau_n1_p1_ns = $tau_n1_p1"
+if $tau_n1_p1 gt $tau_sample_max
+  set tau_sample_max = $tau_n1_p1
+end
+echo "tau_n05_p1_ns = $tau_n05_p1"
+if $tau_n05_p1 gt $tau_sample_max
+  set tau_sample_max = $tau_n05_p1
+end
+echo "tau_n05_p2_ns = $tau_n05_p2"
+if $tau_n05_p2 gt $tau_sample_max
+  set tau_sample_max = $tau_n05_p2
+end
+echo "tau_n1_p4_ns = $tau_n1_p4"
+if $tau_n1_p4 gt $tau_sample_max
+  set tau_sample_max = $tau_n1_p4
+end
+echo "tau_n2_p4_ns = $tau_n2_p4"
+if $tau_n2_p4 gt $tau_sample_max
+  set tau_sample_max = $tau_n2_p4
+end
+echo "tau_n4_p8_ns = $tau_n4_p8"
+if $tau_n4_p8 gt $tau_sample_max
+  set tau_sample_max = $tau_n4_p8
+end
+echo "tau_n4_p16_ns = $tau_n4_p16"
+if $tau_n4_p16 gt $tau_sample_max
+  set tau_sample_max = $tau_n4_p16
+end
+echo "tau_sample_max_ns = $tau_sample_max"
+.endc
 .end
