@@ -104,21 +104,4 @@ xsw_bn2 vdd vss bn_top cmfb ph2 ph2b tgate wn=0.5 wp=1
 xsw_bn3 vdd vss bn_bot vcm ph1 ph1b tgate wn=0.5 wp=1
 xsw_bn4 vdd vss bn_top vbn ph1 ph1b tgate wn=0.5 wp=1
 
-* MIM bottom-plate parasitics, estimated
-* metal3 to substrate, 0.034 fF/um2 of area and 0.04 fF/um of perimeter
-cbot_ccp outp vss 3.8f
-cbot_ccn outn vss 3.8f
-cbot_ap ap_bot vss 2.2f
-cbot_an an_bot vss 2.2f
-cbot_bp bp_bot vss 2.2f
-cbot_bn bn_bot vss 2.2f
-
-* wire loads, estimated
-cw_inp inp vss 10f
-cw_inn inn vss 10f
-cw_outp outp vss 15f
-cw_outn outn vss 15f
-cw_foldp foldp vss 5f
-cw_foldn foldn vss 5f
-cw_cmfb cmfb vss 10f
 .ends ota

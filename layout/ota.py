@@ -1,0 +1,485 @@
+"""Layout of the folded-cascode OTA (ip/ota.spice), drawn with klayout.db on SKY130."""
+
+import argparse
+import math
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "lvtn": (125, 44),
+}
+TEXTS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+GRID = 0.005
+AREA = {"met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24}
+
+# cut sizes and spacings
+CUTS = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via1": (0.15, 0.17), "via2": (0.2, 0.2), "via3": (0.2, 0.2)}
+
+# transistor geometry
+INNER = 0.45       # source or drain between two gates
+OUTER = 0.40       # source or drain at the end of a diffusion
+STRIP = 0.29       # metal1 over a column of contacts
+HEAD_GAP = 0.30    # diffusion edge to the poly contacts of a gate
+TAP = 0.41         # height of a tap strip
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+
+    def rect(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
+        return x1, y1, x2, y2
+
+    def text(self, layer, name, x, y):
+        self.cell.shapes(self.layout.layer(*TEXTS[layer])).insert(db.DText(name, snap(x), snap(y)))
+
+    def cuts(self, layer, x1, y1, x2, y2):
+        """As many cuts as fit in the box, centred in it."""
+        size, space = CUTS[layer]
+        pitch = size + space
+        columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+        left = snap((x1 + x2 - (columns - 1) * pitch - size) / 2)
+        bottom = snap((y1 + y2 - (rows - 1) * pitch - size) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * pitch, bottom + row * pitch
+                self.rect(layer, x, y, x + size, y + size)
+
+    def via(self, kind, x, y, width=None, height=None):
+        """Vias of one level centred at (x, y), with the metal pads below and above, each pad long
+        along its metal's direction (metal2 horizontal, the others vertical)."""
+        below, above, pad_below, pad_above = {
+            "via1": ("met1", "met2", (0.055, 0.085), (0.055, 0.085)),
+            "via2": ("met2", "met3", (0.04, 0.085), (0.065, 0.085)),
+            "via3": ("met3", "met4", (0.06, 0.09), (0.065, 0.065)),
+        }[kind]
+        size = CUTS[kind][0]
+        width, height = width or size, height or size
+        self.cuts(kind, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        for layer, (side, end) in ((below, pad_below), (above, pad_above)):
+            half_x, half_y = (width / 2 + end, height / 2 + side) if layer == "met2" else (width / 2 + side, height / 2 + end)
+            if 4 * half_x * half_y < AREA[layer]:
+                half_x = half_y = snap(math.sqrt(AREA[layer]) / 2 + GRID)
+            self.rect(layer, x - half_x, y - half_y, x + half_x, y + half_y)
+
+    # devices
+
+    def contacts(self, x, y1, y2):
+        """A column of diffusion contacts centred at x over y1..y2, with li and metal1 over it."""
+        count = max(1, int((y2 - y1 - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+        low = snap((y1 + y2 - (count - 1) * 0.34 - 0.17) / 2)
+        for n in range(count):
+            self.rect("licon", x - 0.085, low + n * 0.34, x + 0.085, low + n * 0.34 + 0.17)
+        top = low + (count - 1) * 0.34 + 0.17
+        low, top = low - 0.08, top + 0.08
+        if top - low < 0.36:
+            low, top = (low + top) / 2 - 0.18, (low + top) / 2 + 0.18
+        self.rect("li", x - 0.085, low, x + 0.085, top)
+        self.cuts("mcon", x - 0.085, low + 0.03, x + 0.085, top - 0.03)
+        return self.rect("met1", x - STRIP / 2, low, x + STRIP / 2, top)
+
+    def gate(self, x1, x2, y1, y2, side):
+        """A poly gate over the diffusion y1..y2, contacted on its side (+1 above, -1 below).
+        Returns the metal1 pad of the contact."""
+        edge, far = (y2, y1) if side > 0 else (y1, y2)
+        centre = (x1 + x2) / 2
+        if x2 - x1 >= 0.53:
+            pad1, pad2 = x1 + 0.1, x2 - 0.1
+        else:
+            pad1, pad2 = centre - 0.165, centre + 0.165
+        contact1, contact2 = edge + side * HEAD_GAP, edge + side * (HEAD_GAP + 0.17)
+        self.rect("poly", x1, far - side * 0.13, x2, contact2 + side * 0.08)
+        self.rect("poly", pad1, edge + side * (HEAD_GAP - 0.05), pad2, contact2 + side * 0.08)
+        low, high = sorted((contact1, contact2))
+        self.cuts("licon", pad1 + 0.08, low, pad2 - 0.08, high)
+        self.rect("li", pad1, low - 0.08, pad2, high + 0.08)
+        self.cuts("mcon", pad1 + 0.03, low, pad2 - 0.03, high)
+        return self.rect("met1", pad1, low - 0.08, pad2, high + 0.08)
+
+    def npc(self, pads):
+        """One nitride cut over the gate contacts of a row, since separate ones would be too close."""
+        self.rect("npc", min(pad[0] for pad in pads) - 0.05, min(pad[1] for pad in pads) - 0.05,
+                  max(pad[2] for pad in pads) + 0.05, max(pad[3] for pad in pads) + 0.05)
+
+    def tap(self, x1, x2, y, kind):
+        """A tap strip centred on y from x1 to x2, with its metal1 rail. kind is 'n' (well) or 'p' (substrate)."""
+        y1, y2 = y - TAP / 2, y + TAP / 2
+        self.rect("tap", x1, y1, x2, y2)
+        self.rect("nsdm" if kind == "n" else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+        self.cuts("licon", x1 + 0.12, y - 0.085, x2 - 0.12, y + 0.085)
+        self.rect("li", x1 + 0.04, y - 0.085, x2 - 0.04, y + 0.085)
+        self.cuts("mcon", x1 + 0.1, y - 0.085, x2 - 0.1, y + 0.085)
+        return self.rect("met1", x1, y - 0.145, x2, y + 0.145)
+
+    def mos(self, x, y, w, l, fingers, side):
+        """A diffusion from x, y up to y + w crossed by gates of length l, contacted on their side.
+        Returns the metal1 of its sources and drains, left to right, and of its gate contacts.
+        Each gate is one unit of the schematic at its full width, so the kit's size bins are those
+        of the schematic and of the bias replicas."""
+        length = 2 * OUTER + fingers * l + (fingers - 1) * INNER
+        self.rect("diff", x, y, x + length, y + w)
+        strips, pads = [self.contacts(x + OUTER - 0.175, y, y + w)], []
+        left = x + OUTER
+        for finger in range(fingers):
+            pads.append(self.gate(left, left + l, y, y + w, side))
+            left += l
+            strips.append(self.contacts(left + (INNER / 2 if finger < fingers - 1 else 0.175), y, y + w))
+            left += INNER
+        self.npc(pads)
+        return strips, pads
+
+
+def middle(shape):
+    return (shape[0] + shape[2]) / 2
+
+
+# metal3 tracks between the blocks: x and width
+# The pair's tracks come first, so its buses end short of the right column's. Nets whose
+# tracks never overlap in height share an x.
+TRACKS = {
+    "inp": (12.6, 0.4), "inn": (13.6, 0.4), "tail": (14.6, 0.4), "foldp": (15.6, 0.4), "foldn": (16.6, 0.4),
+    "vss": (17.8, 0.8), "outp": (19.0, 0.4), "vdd": (20.2, 0.8), "outn": (21.4, 0.4), "vcm": (22.4, 0.4),
+    "cmfb": (23.4, 0.4), "vbnc": (24.4, 0.4), "vbp": (24.4, 0.4), "vbn": (25.4, 0.4), "vbpc": (25.4, 0.4),
+    "ph1": (26.4, 0.4), "topp": (26.4, 0.4), "ph2": (27.4, 0.4), "topn": (27.4, 0.4), "ph1b": (28.4, 0.4),
+    "ph2b": (29.4, 0.4),
+}
+PORTS = "vdd vss inp inn outp outn cmfb vcm vbp vbpc vbnc vbn ph1 ph1b ph2 ph2b".split()
+LEFT = 0.6    # left column of blocks
+RIGHT = 30.6  # NMOS cascodes and CMFB network, right of the tracks
+
+
+class Ota(Canvas):
+    def __init__(self, layout, cell):
+        super().__init__(layout, cell)
+        self.buses = {}  # net: [y of its metal2 buses]
+        self.spans = []  # (net, y, x1, x2) of every bus
+        self.rails = {}  # net: [y of its metal1 tap rails]
+
+    def bus(self, net, y, x1, x2):
+        """A metal2 bus over x1..x2, drawn on to its net's track."""
+        track = TRACKS[net][0]
+        x1, x2 = min(x1, track - 0.3), max(x2, track + 0.3)
+        for other, level, left, right in self.spans:
+            if other != net and abs(level - y) < 0.45 and left < x2 + 0.15 and x1 < right + 0.15:
+                raise ValueError(f"the {net} bus at y {y:.3f} runs into the {other} bus")
+        self.rect("met2", x1, y - 0.15, x2, y + 0.15)
+        self.buses.setdefault(net, []).append(y)
+        self.spans.append((net, y, x1, x2))
+
+    def rail(self, net, x1, x2, y, kind):
+        """A tap strip over x1..x2 with its metal1 rail drawn on to its net's track."""
+        self.tap(x1, x2, y, kind)
+        track = TRACKS[net][0]
+        self.rect("met1", min(x1, track - 0.5), y - 0.145, max(x2, track + 0.5), y + 0.145)
+        self.rails.setdefault(net, []).append(y)
+
+    def extend(self, shape, y):
+        """Stretch a metal1 strip or pad up or down to y."""
+        return self.rect("met1", shape[0], min(shape[1], y), shape[2], max(shape[3], y))
+
+    def join(self, shape, y):
+        """Take a metal1 strip or pad to the metal2 bus at y."""
+        self.extend(shape, y)
+        self.via("via1", middle(shape), y)
+
+    def tie(self, strip, pad):
+        """Short a dummy's gate to the rail-side source beside it."""
+        self.rect("met1", min(strip[0], pad[0]), pad[1], max(strip[2], pad[2]), pad[3])
+        self.extend(strip, pad[1])
+        self.extend(strip, pad[3])
+
+    # tail and top current sources: one row, six tail, five topp and five topn units
+    def sources(self, y0):
+        w, l = 6, 4
+        rail, y = y0 + 0.5, y0 + 1.2
+        head = y + w + 0.385
+        buses = {"tail": y + 1.5, "topp": y + 3.0, "topn": y + 4.5}
+        # The odd unit of each top source ends its diffusion, so the row is cut once in the middle.
+        left = ["vdd", "vdd", "tail", "vdd", "topn", "vdd", "topp", "vdd", "tail", "vdd", "topp", "vdd", "topn", "vdd", "topn"]
+        right = ["topp", "vdd", "tail", "vdd", "vdd"]
+        strips, pads = self.mos(LEFT, y, w, l, len(left) - 1, +1)
+        x = strips[-1][2] + 0.145 + 0.175 + 0.6
+        more = self.mos(x, y, w, l, len(right) - 1, +1)
+        end = more[0][-1][2] + 0.145 + 0.175
+        self.tie(strips[0], pads[0])
+        self.tie(more[0][-1], more[1][-1])
+        for strip, net in zip(strips + more[0], left + right):
+            if net == "vdd":
+                self.extend(strip, rail)
+            else:
+                self.via("via1", middle(strip), buses[net])
+        for pad in pads[1:] + more[1][:-1]:
+            self.via("via1", middle(pad), head)
+        for net, level in buses.items():
+            self.bus(net, level, LEFT, end)
+        self.bus("vbp", head, LEFT, end)
+        self.rail("vdd", LEFT, end, rail, "n")
+        self.rect("psdm", LEFT - 0.125, y - 0.125, end + 0.125, y + w + 0.125)
+        self.rect("lvtn", LEFT - 0.2, y - 0.2, end + 0.2, y + w + 0.2)
+        self.rect("nwell", LEFT - 0.5, rail - 0.5, end + 0.5, y + w + 0.9)
+        return y + w, end
+
+    # PMOS cascodes: five a side, split over diffusions of one or two units, with dummies
+    def cascodes_p(self, y):
+        w, l = 3, 1
+        head = y - 0.385
+        rail = y + w + 0.9
+        buses = {"topp": y + 0.5, "topn": y + 1.1, "outp": y + 1.7, "outn": y + 2.3}
+        islands = [["vdd", "vdd"], ["topp", "outp"], ["topn", "outn", "topn"], ["topp", "outp", "topp"],
+                   ["topn", "outn", "topn"], ["topp", "outp", "topp"], ["outn", "topn"], ["vdd", "vdd"]]
+        x = LEFT
+        for n, nets in enumerate(islands):
+            strips, pads = self.mos(x, y, w, l, len(nets) - 1, -1)
+            x = strips[-1][2] + 0.145 + 0.175 + 0.6
+            if nets[0] == "vdd":
+                self.tie(strips[-1 if n else 0], pads[0])
+                for strip in strips:
+                    self.extend(strip, rail)
+                continue
+            for strip, net in zip(strips, nets):
+                self.via("via1", middle(strip), buses[net])
+            for pad in pads:
+                self.via("via1", middle(pad), head)
+        end = x - 0.6
+        for net, level in buses.items():
+            self.bus(net, level, LEFT, end)
+        self.bus("vbpc", head, LEFT, end)
+        self.rail("vdd", LEFT, end, rail, "n")
+        self.rect("psdm", LEFT - 0.125, y - 0.125, end + 0.125, y + w + 0.125)
+        self.rect("lvtn", LEFT - 0.2, y - 0.2, end + 0.2, y + w + 0.2)
+        self.rect("nwell", LEFT - 0.5, y - 0.9, end + 0.5, rail + 0.5)
+        return rail + 0.5, end
+
+    # input pair: two rows of four units in common centroid, dummy rows above and below, own well on tail
+    def pair(self, y0):
+        w, l, dummy_w = 10, 1.25, 1
+        # sources and drains, then gates, left to right; inp units drain into foldn
+        lower_row = (["tail", "tail", "foldp", "tail", "foldn", "tail", "tail"], ["inn", "inn", "inp", "inp"])
+        upper_row = (["tail", "tail", "foldn", "tail", "foldp", "tail", "tail"], ["inp", "inp", "inn", "inn"])
+        bottom_rail = y0 + 0.5
+        below = y0 + 1.4                    # lower dummy row
+        low_buses = {"inp": below + dummy_w + 0.7, "inn": below + dummy_w + 1.3}
+        lower = below + dummy_w + 2.4
+        upper = lower + w + 1.0
+        high_buses = {"inp": upper + w + 1.0, "inn": upper + w + 1.6}
+        above = upper + w + 2.4             # upper dummy row
+        top_rail = above + dummy_w + 0.9
+        end = LEFT + 2 * OUTER + 6 * l + 5 * INNER
+
+        for (nets, inputs), y, side, gate_buses in ((lower_row, lower, -1, low_buses), (upper_row, upper, +1, high_buses)):
+            strips, pads = self.mos(LEFT, y, w, l, 6, side)
+            self.tie(strips[0], pads[0])
+            self.tie(strips[-1], pads[-1])
+            buses = {"tail": y + 2.0, "foldn": y + 5.0, "foldp": y + 8.0}
+            for strip, net in zip(strips, nets):
+                self.via("via1", middle(strip), buses[net])
+            for pad, net in zip(pads[1:5], inputs):
+                self.join(pad, gate_buses[net])
+            for net, level in buses.items():
+                self.bus(net, level, LEFT, end)
+        for net in ("inp", "inn"):
+            self.bus(net, low_buses[net], LEFT, end)
+            self.bus(net, high_buses[net], LEFT, end)
+
+        # dummy rows, every terminal on tail
+        for y, side, rail in ((below, -1, bottom_rail), (above, +1, top_rail)):
+            strips, pads = self.mos(LEFT, y, dummy_w, l, 6, side)
+            self.rect("met1", LEFT, min(rail, y + dummy_w / 2), end, max(rail, y + dummy_w / 2))
+        self.rail("tail", LEFT, end, bottom_rail, "n")
+        self.rail("tail", LEFT, end, top_rail, "n")
+        self.rect("psdm", LEFT - 0.125, below - 0.125, end + 0.125, above + dummy_w + 0.125)
+        self.rect("lvtn", LEFT - 0.2, below - 0.2, end + 0.2, above + dummy_w + 0.2)
+        self.rect("nwell", LEFT - 0.5, bottom_rail - 0.5, end + 0.5, top_rail + 0.5)
+        return top_rail + 0.5, end
+
+    # NMOS cascodes, one unit a side between dummies
+    def cascodes_n(self, x0, y0):
+        w, l = 6, 2
+        rail, y = y0 + 0.5, y0 + 1.2
+        head = y + w + 0.385
+        buses = {"foldn": y + 2.0, "foldp": y + 3.0, "outp": y + 4.0, "outn": y + 5.0}
+        islands = [["vss", "vss"], ["foldp", "outp"], ["outn", "foldn"], ["vss", "vss"]]
+        x = x0
+        for n, nets in enumerate(islands):
+            strips, pads = self.mos(x, y, w, l, 1, +1)
+            x = strips[-1][2] + 0.145 + 0.175 + 0.6
+            if nets[0] == "vss":
+                self.tie(strips[-1 if n else 0], pads[0])
+                for strip in strips:
+                    self.extend(strip, rail)
+                continue
+            for strip, net in zip(strips, nets):
+                self.via("via1", middle(strip), buses[net])
+            self.via("via1", middle(pads[0]), head)
+        end = x - 0.6
+        for net, level in buses.items():
+            self.bus(net, level, x0, end)
+        self.bus("vbnc", head, x0, end)
+        self.rail("vss", x0, end, rail, "p")
+        self.rect("nsdm", x0 - 0.125, y - 0.125, end + 0.125, y + w + 0.125)
+        return head + 0.7, end
+
+    # folding sinks: two rows of four units in common centroid, gates facing each other on cmfb
+    def sinks(self, y0):
+        w, l = 5, 10
+        bottom_rail = y0 + 0.5
+        lower = y0 + 1.2
+        cmfb = lower + w + 1.1
+        upper = cmfb + 1.0
+        top_rail = upper + w + 0.7
+        end = LEFT + 2 * OUTER + 6 * l + 5 * INNER
+        lower_row = ["vss", "vss", "foldn", "vss", "foldp", "vss", "vss"]
+        upper_row = ["vss", "vss", "foldp", "vss", "foldn", "vss", "vss"]
+        for nets, y, side, rail in ((lower_row, lower, +1, bottom_rail), (upper_row, upper, -1, top_rail)):
+            buses = {"foldp": y + 1.5, "foldn": y + 3.5}  # one of each next to cmfb
+            strips, pads = self.mos(LEFT, y, w, l, 6, side)
+            self.tie(strips[0], pads[0])
+            self.tie(strips[-1], pads[-1])
+            for strip, net in zip(strips, nets):
+                if net == "vss":
+                    self.extend(strip, rail)
+                else:
+                    self.via("via1", middle(strip), buses[net])
+            for pad in pads[1:5]:
+                self.extend(pad, cmfb)
+                if side > 0:
+                    self.via("via1", middle(pad), cmfb)
+            for net, level in buses.items():
+                self.bus(net, level, LEFT, end)
+        self.bus("cmfb", cmfb, LEFT, end)
+        self.rail("vss", LEFT, end, bottom_rail, "p")
+        self.rail("vss", LEFT, end, top_rail, "p")
+        self.rect("nsdm", LEFT - 0.125, lower - 0.125, end + 0.125, upper + w + 0.125)
+        return top_rail + 0.5, end
+
+    def capacitor(self, cx, top, side):
+        """A MIM capacitor: metal3 bottom plate, and metal4 over the top plate through via3."""
+        x1, x2, y1 = cx - side / 2, cx + side / 2, top - side
+        self.rect("capm", x1, y1, x2, top)
+        self.rect("met3", x1 - 0.2, y1 - 0.2, x2 + 0.2, top + 0.2)
+        count = int((side - 1.0) / 1.0) + 1
+        first = snap((side - (count - 1) * 1.0) / 2) - 0.1
+        for column in range(count):
+            for row in range(count):
+                x, y = x1 + first + column * 1.0, y1 + first + row * 1.0
+                self.rect("via3", x, y, x + 0.2, y + 0.2)
+        self.rect("met4", x1 + 0.1, y1 + 0.1, x2 - 0.1, top - 0.1)
+
+    # CMFB: holding and refresh capacitors with their transmission gates above them
+    def common_mode(self, x0, y0):
+        top = y0 + 9.0                      # top edge of every capacitor
+        y = top + 0.7                       # switches
+        low_rail, high_rail = y + 0.5, y + 10.3
+        nfet, pfet = y + 2.8, y + 6.9
+        phases = {"ph1": y + 1.9, "ph2": y + 1.3, "ph1b": y + 8.9, "ph2b": y + 9.5}
+        # cmfb sits between the two quiet references, away from both outputs
+        buses = {"outp": y + 3.9, "vcm": y + 4.5, "cmfb": y + 5.1, "vbn": y + 5.7, "outn": y + 6.3}
+        start = x0
+        right = start + 4 * 6.4 + 2 * 8.9 + 5 * 1.6
+
+        # capacitors in a row, p side left and n side right
+        x, centres = start, {}
+        for name, side in (("ap", 6), ("bp", 6), ("ccp", 8.5), ("ccn", 8.5), ("bn", 6), ("an", 6)):
+            centres[name] = x + side / 2 + 0.2
+            self.capacitor(centres[name], top, side)
+            x += side + 0.4 + 1.6
+        # refresh capacitors: the phase that joins them to the output and cmfb, and the one that refreshes them
+        for name, output, joined, refreshed in (("ap", "outp", "ph1", "ph2"), ("bp", "outp", "ph2", "ph1"),
+                                                ("bn", "outn", "ph2", "ph1"), ("an", "outn", "ph1", "ph2")):
+            for offset, (left, right_net), plate in ((-1.5, (output, "vcm"), "bottom"), (1.5, ("cmfb", "vbn"), "top")):
+                c = centres[name] + offset
+                nstrips, npads = self.mos(c - 0.775, nfet, 0.5, 0.15, 2, -1)
+                pstrips, ppads = self.mos(c - 0.975, pfet, 1.0, 0.35, 2, +1)
+                for n, net in ((0, left), (2, right_net)):
+                    self.join(nstrips[n], buses[net])
+                    self.extend(pstrips[n], buses[net] - 0.16)
+                self.rect("met1", nstrips[1][0], nstrips[1][3], nstrips[1][2], pstrips[1][1])
+                for pad, ppad, phase in ((npads[0], ppads[0], joined), (npads[1], ppads[1], refreshed)):
+                    self.join(pad, phases[phase])
+                    self.join(ppad, phases[phase + "b"])
+
+                # middle node down to its plate
+                level = nfet + 0.25
+                self.via("via1", c, level)
+                self.via("via2", c, level)
+                if plate == "bottom":
+                    self.rect("met3", c - 0.2, top, c + 0.2, level)
+                else:
+                    self.via("via3", c, level)
+                    self.rect("met4", c - 0.2, top - 1.0, c + 0.2, level)
+
+        # holding capacitors: top plate on cmfb, bottom plate on the output
+        for name, output in (("ccp", "outp"), ("ccn", "outn")):
+            c = centres[name]
+            self.rect("met3", c - 2.2, top, c - 1.8, buses[output])
+            self.via("via2", c - 2.0, buses[output])
+            self.rect("met4", c + 1.8, top - 1.0, c + 2.2, buses["cmfb"])
+            self.via("via3", c + 2.0, buses["cmfb"])
+            self.via("via2", c + 2.0, buses["cmfb"])
+
+        for net, level in list(buses.items()) + list(phases.items()):
+            self.bus(net, level, start, right)
+        self.rail("vss", start, right, low_rail, "p")
+        self.rail("vdd", start, right, high_rail, "n")
+        self.rect("nsdm", start, nfet - 0.125, right, nfet + 0.5 + 0.125)
+        self.rect("psdm", start, pfet - 0.125, right, pfet + 1.0 + 0.125)
+        self.rect("lvtn", start, pfet - 0.2, right, pfet + 1.0 + 0.2)
+        self.rect("nwell", start - 0.3, pfet - 0.6, right + 0.3, high_rail + 0.5)
+        return high_rail + 0.5, right
+
+    def tracks(self):
+        """Metal3 tracks joining the blocks' buses and rails, with the port labels."""
+        for net, (x, width) in TRACKS.items():
+            levels = self.buses.get(net, []) + self.rails.get(net, [])
+            joined = []
+            for level in sorted(self.buses.get(net, [])):
+                if joined and level - joined[-1] < 0.6:
+                    continue  # two buses of the net that touch here take one via
+                joined.append(level)
+                self.via("via2", x, level)
+            for level in self.rails.get(net, []):
+                self.via("via1", x, level)
+                self.via("via2", x, level)
+            low, high = min(levels) - 0.3, max(levels) + 0.3
+            self.rect("met3", x - width / 2, low, x + width / 2, high)
+            if net in PORTS or net == "tail":
+                self.text("met3", net, x, (low + high) / 2)
+
+
+def draw(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    ota = Ota(layout, layout.create_cell("ota"))
+
+    # sinks at the bottom; above them the pair on the left, the CMFB network and NMOS cascodes on the right
+    low, _ = ota.sinks(0)
+    left, _ = ota.pair(low + 0.5)
+    right, _ = ota.common_mode(RIGHT, low + 0.5)
+    right, _ = ota.cascodes_n(RIGHT, right + 0.3)
+    top, _ = ota.sources(max(left, right) + 1.5)
+    ota.cascodes_p(top + 1.7)
+    ota.tracks()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--output", type=Path, default=Path("build/layout/ota.gds"))
+    draw(parser.parse_args().output)
+
+
+if __name__ == "__main__":
+    main()
