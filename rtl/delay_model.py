@@ -14,6 +14,12 @@ LIBERTY = {
     "ss_cold": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
     "ss_hot": "sky130_fd_sc_hd__ss_100C_1v60.lib",
     "ff_hot": "sky130_fd_sc_hd__ff_100C_1v95.lib",
+    # crossings, each at the nearest Liberty (no ss above 1.76 V, no 85 C)
+    "ss_cold_1v98": "sky130_fd_sc_hd__ss_n40C_1v76.lib",
+    "ff_hot_1v62": "sky130_fd_sc_hd__ff_100C_1v65.lib",
+    "ff_cold_1v98": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+    "ss_cold_rclow": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
+    "ff_hot_rchigh": "sky130_fd_sc_hd__ff_100C_1v65.lib",
 }
 
 # About 10 um of local route between neighbouring chain cells (pF)
