@@ -3,21 +3,34 @@ NGSPICE ?= ngspice
 BUILD := build
 
 CORNERS := tt ss_cold ss_hot ff_hot
+CROSSINGS := ss_cold_1v98 ff_hot_1v62 ff_cold_1v98 ss_cold_rclow ff_hot_rchigh
 DELAY_CELL := sky130_fd_sc_hd__dlygate4sd3_1
 PHASEGEN_RTL := rtl/phasegen.sv rtl/phasegen_cosim.sv
 NGSPICE_SCRIPTS ?= $(realpath $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts)
 
 DELAY_MODELS := $(foreach corner,$(CORNERS),$(BUILD)/cosim/$(corner)/$(DELAY_CELL).v)
 COSIM_LIBRARIES := $(foreach corner,$(CORNERS),$(BUILD)/cosim/$(corner)/phasegen.so)
+CROSSING_MODELS := $(foreach corner,$(CROSSINGS),$(BUILD)/cosim/$(corner)/$(DELAY_CELL).v)
+CROSSING_LIBRARIES := $(foreach corner,$(CROSSINGS),$(BUILD)/cosim/$(corner)/phasegen.so)
 SHIM := $(BUILD)/cosim/shim/src/verilator_shim.cpp
 
-.PHONY: all cosim delay-models test-cosim test signoff convert clean
-.SECONDARY: $(DELAY_MODELS)
+.PHONY: all cosim cosim-crossings delay-models test-cosim test signoff convert crossings clean
+.SECONDARY: $(DELAY_MODELS) $(CROSSING_MODELS)
 
-all: cosim
+all: cosim layout
+
+# Pinned Python packages, without a cache in HOME
+PYTHON_PACKAGES := $(BUILD)/python-packages.stamp
+
+$(PYTHON_PACKAGES): requirements.txt
+	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install --quiet -r requirements.txt
+	mkdir -p $(@D)
+	touch $@
 
 # Phase generator in d_cosim, one library per corner
 cosim: $(COSIM_LIBRARIES)
+
+cosim-crossings: $(CROSSING_LIBRARIES)
 
 delay-models: $(DELAY_MODELS)
 
@@ -53,24 +66,39 @@ $(BUILD)/cosim/%/phasegen.so: $(PHASEGEN_RTL) $(BUILD)/cosim/%/$(DELAY_CELL).v $
 		{ cat $(@D)/vlnggen.log; echo "vlnggen made no library for $*"; exit 1; }
 	mv $(@D)/$(DELAY_CELL).so $@
 
-test-cosim: cosim
+test-cosim: cosim $(PYTHON_PACKAGES)
 	$(PYTHON) -m pytest -q tests/test_phasegen_cosim.py
 
 # Sign-off, one run for each configuration, then the open items
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: all
+signoff: all $(PYTHON_PACKAGES)
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items in signoff/pending:"; cat signoff/pending; exit $$status
 
-test: all
+test: all $(PYTHON_PACKAGES)
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
 # The modulator at typical converting one DC input, VIN volts differential
 VIN ?= 0.1
-convert: all
+convert: all $(PYTHON_PACKAGES)
 	signoff sim signoff/tokeel.toml mod_dc --corner tt --at vin=$(VIN)
+
+# Block benches at the crossings of the corners, and the modulator at the worst one, outside CI
+CROSSING_JOBS ?= 2
+crossings: $(CROSSING_LIBRARIES)
+	signoff run -j $(CROSSING_JOBS) crossings/tokeel_crossings.toml
+
+# OTA layout, drawn with the klayout module of the signoff machine, and its picture
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+.PHONY: layout layout-png
+
+layout:
+	$(LAYOUT_PYTHON) layout/ota.py --output $(BUILD)/layout/ota.gds
+
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/render.py $(BUILD)/layout/ota.gds --output doc/ota_layout.png
 
 clean:
 	rm -rf $(BUILD)/cosim

@@ -1,13 +1,16 @@
 """mod_dc: the transistor modulator at one DC input, against the ideal loop driven the same way."""
 
+import sys
+
 import numpy as np
 
 from model import loop
 
 from . import measure, swing, transient
 
-START = 32
-COUNTED = 256
+START = 16
+COUNTED = 192
+CONDITION_LIMIT = 100
 PROBES = ["v(xmod.outp)", "v(xmod.outn)", "v(ph1)", "v(ph2)", "v(dout)", "v(dclk)"]
 
 
@@ -38,6 +41,27 @@ def ideal_reference(vin, y1, y2):
     return loop.run(np.full(COUNTED, vin), y1_start=y1[START - 1], y2_start=y2[START - 1])
 
 
+def step_regression(y1, y2, bits):
+    """Each integrator's steps over the counted cycles, regressed on what drives them.
+
+    y1[n] - y1[n-1] = c0 + c1 v[n] + c2 v[n-1], so k1 = -c1 / FS and c2 / c1 is the share of the
+    previous bit that Cs1 carries into the next step, which the DC mean cannot see.
+    y2[n] - y2[n-1] = d0 + k2 y1[n].
+    """
+    present = np.arange(START, START + COUNTED)
+    if START < 1 or present[-1] >= len(y1):
+        raise transient.BenchError(f"the regression needs cycles {START - 1} to {present[-1]}, and only {len(y1)} ran")
+    bit_terms = np.column_stack([np.ones(COUNTED), bits[present], bits[present - 1]])
+    # A limit cycle such as +-+- makes the present and previous bits one column, and then
+    # neither coefficient is defined.
+    if np.linalg.cond(bit_terms) > CONDITION_LIMIT:
+        raise measure.MeasureError("the bit pattern leaves the present and previous bits inseparable")
+    (_, present_bit, previous_bit), *_ = np.linalg.lstsq(bit_terms, y1[present] - y1[present - 1], rcond=None)
+    y1_terms = np.column_stack([np.ones(COUNTED), y1[present]])
+    (_, k2), *_ = np.linalg.lstsq(y1_terms, y2[present] - y2[present - 1], rcond=None)
+    return {"k1": -present_bit / transient.FULL_SCALE, "k2": k2, "previous_bit_share": previous_bit / present_bit}
+
+
 def rms_ratios(vin, y1, y2):
     """rms of the circuit's y1 and y2 over the counted cycles, each over that of the ideal reference."""
     _, model_y1, model_y2 = ideal_reference(vin, y1, y2)
@@ -65,9 +89,11 @@ def main():
     ideal_bits, _, _ = ideal_reference(vin, y1, y2)
     y1_ratio, y2_ratio = rms_ratios(vin, y1, y2)
     largest = max(np.max(np.abs(y1[counted])), np.max(np.abs(y2[counted])))
+    error = np.mean(bits[counted]) - vin / transient.FULL_SCALE
     figures = {
         "bit_mean": np.mean(bits[counted]),
-        "error_fs": np.mean(bits[counted]) - vin / transient.FULL_SCALE,
+        "error_fs": abs(error),
+        "error_signed_fs": error,
         "y1_rms_v": measure.rms(y1[counted]),
         "y2_rms_v": measure.rms(y2[counted]),
         "y1_rms_ratio": y1_ratio,
@@ -80,6 +106,17 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # Printed last and on their own, because a limit cycle at some inputs hides them.
+    try:
+        steps = step_regression(y1, y2, bits)
+    except measure.MeasureError as error:
+        print(f"mod_dc: no step regression at {vin:g} V: {error}", file=sys.stderr)
+        return
+    print(f"k1 = {steps['k1']:.6g}")
+    print(f"k2 = {steps['k2']:.6g}")
+    print(f"previous_bit_share = {abs(steps['previous_bit_share']):.6g}")
+    print(f"previous_bit_share_signed = {steps['previous_bit_share']:.6g}")
 
 
 if __name__ == "__main__":

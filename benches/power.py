@@ -2,7 +2,7 @@
 
 from . import measure, transient
 
-START = 32
+START = 16
 COUNTED = 64
 PROBES = ["i(vsupply)"]
 

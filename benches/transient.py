@@ -18,7 +18,7 @@ CYCLE = 2 * CLOCK_PERIOD
 FULL_SCALE = 0.4
 VCMI = 0.5
 CLOCK_DELAY = 200e-9
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ss_cold_1v98", "ff_hot_1v62", "ff_cold_1v98", "ss_cold_rclow", "ff_hot_rchigh")
 
 
 class BenchError(Exception):
@@ -67,8 +67,13 @@ def input_volts(name="SIGNOFF_VIN"):
     return volts
 
 
-def deck(conditions, title, sources, stop, probes, output, step=20e-9):
-    """The deck text: models, cells, the modulator and phase generator, the bench's own sources, a transient."""
+def deck(conditions, title, sources, stop, probes, output, step=100e-9):
+    """The deck text: models, cells, the modulator and phase generator, the bench's own sources, a transient.
+
+    step caps the simulator's own step between edges, where the truncation-error control sets it
+    anyway. From 20 to 100 ns it cut a 20-cycle tt run from 33 to 29 s and moved no sample of y1
+    or y2 by more than 0.1 mV.
+    """
     for path in (conditions.cosim, ROOT / "ip" / "modulator.spice", ROOT / "benches" / "phasegen.spice"):
         if not path.is_file():
             raise BenchError(f"{path} does not exist" + "; run make first" * (path == conditions.cosim))
@@ -85,6 +90,10 @@ def deck(conditions, title, sources, stop, probes, output, step=20e-9):
         "xgen vdd 0 clk rst_n cmp ph1 ph1d ph2 ph2d phr phs phc dacp dacn dout dclk phasegen",
         "* logic input load",
         "cclk clk 0 5f",
+        "* A charge tolerance of 0.1 pC relaxes the truncation-error control only on charges below",
+        "* it (switch, driver and adder nodes) and keeps it on the integrator capacitors. Against the",
+        "* default it ran a 60-cycle tt run 1.7 times faster, with the same bits and y1 steps within 9 uV.",
+        ".options chgtol=1e-13",
         f".tran {step:g} {stop:g}",
         ".control",
         "set wr_singlescale",

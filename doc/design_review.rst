@@ -59,15 +59,16 @@ Rows whose bench does not exist yet name it and stand in ``signoff/pending``.
      - medium
      - ``mod_dc`` samples y1 at the end of each P1 and y2 at the end of each P2 and prints
        the rms of each over that of the ideal loop driven the same way, which starts from
-       the circuit's own state after the 32 start cycles.
+       the circuit's own state after the 16 start cycles.
      - ``y1_rms_ratio`` and ``y2_rms_ratio`` rows, 0.7 to 1.4 at every corner
    * - 6
      - The settling budget left out the feedback network's load (Ci1 in series with
        Cs1 + Cp), the rebuilding of y1 after each reset, and let full steering cut a
        1 uA cascode branch off under a 3 uA tail.
      - medium
-     - At least 22 uS of input gm at ss_hot with high MIM, cascode branches of half the
-       tail, and ``int1_settle`` starts from the reset state with y1 at its largest value.
+     - At least 22 uS of input gm at ss_hot with high MIM, cascode branches above half the
+       tail (row 18), and ``int1_settle`` starts from the reset state with y1 at its largest
+       value.
      - ``int1_settling`` row at every corner
    * - 7
      - A static error of 1/(1 + A beta) is 0.17 % at 60 dB with beta = 0.6, so an OTA that
@@ -90,7 +91,9 @@ Rows whose bench does not exist yet name it and stand in ``signoff/pending``.
        and a fault aimed at a ``mod_dc`` row would rerun them all.
      - medium, estimate
      - Circuit faults aim at block benches. One tt ``mod_dc`` run was timed to set the
-       cycle count and the bench's minutes.
+       cycle count and the bench's minutes. Once the regression rows of row 16 checked the
+       loop's coefficients, the run was cut to 16 start and 192 counted cycles with a
+       100 ns step cap and a 0.1 pC charge tolerance, from 7.9 to 3.3 minutes at tt.
      - the CI run time, recorded in the README
    * - 10
      - With zero delays every chain tap moves in the divider's step, so phr and phs never
@@ -104,7 +107,8 @@ Rows whose bench does not exist yet name it and stand in ``signoff/pending``.
      - With k2 = 1/2 integrator 2 swung twice the plan's figure, the swing row at 0.2 V saw a
        third of it, and the model had no swing limit.
      - low
-     - k2 = 1/4 with adder weights 1 : 2 : 8. ``mod_dc`` also runs at +-0.3 V at ss_cold.
+     - k2 = 1/4 with adder weights 1 : 2 : 8. ``mod_dc`` also runs at +-0.3 V at ss_hot,
+       where the swing is narrowest (row 17).
      - ``integrator_swing_overload`` row, and the model's clipping (not built yet)
    * - 12
      - One edge formed the adder sum and strobed the comparator, so it decided on a partial
@@ -148,7 +152,7 @@ of CI.
        intact model.
      - high
      - The rms of y1 and y2 against the ideal loop are figures of ``mod_dc``, held by
-       binding rows at every corner and also at +-0.3 V at ss_cold. In the ideal loop with a
+       binding rows at every corner and also at +-0.3 V at ss_hot. In the ideal loop with a
        fault they fail a dead second integrator at every input, a missing first adder
        weight at +-0.2 V, and either adder weight doubled at +-0.3 V. They do not see a
        weight off by two at -0.2, 0 and 0.2 V, where these limit cycles do not move, nor a
@@ -157,3 +161,48 @@ of CI.
        listed miss.
      - ``y1_rms_ratio``, ``y2_rms_ratio``, ``y1_rms_ratio_overload`` and
        ``y2_rms_ratio_overload`` rows, and ``tests/test_mod_dc.py``
+
+Review of the first landing
+---------------------------
+
+A reading of the landed netlists, phase generator and benches against the specification
+worked the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Summed over the counted cycles the first integrator gives an error of
+       -dy1 / (k1 0.4 V N), so the conversion rows pass whatever Cs2, Ci2, the adder or the
+       comparator do, and a Cs1 that keeps 10 % of the last DAC level still converts
+       exactly. No row held the sampling switches, and the wn=1/wp=1 switches of Cs2 and the
+       adder were in no bench.
+     - medium
+     - ``mod_dc`` regresses the y1 steps on the present and previous bits and the y2 steps
+       on y1, and prints k1, k2 and the previous bit's share. The switches bench covers every
+       switch size with its own capacitor.
+     - ``k1_steps``, ``k2_steps`` and ``y1_previous_bit`` rows at +-0.2 V at every corner,
+       the switches bench's sampling row, and ``tests/test_mod_dc.py`` with a planted
+       10 % memory
+   * - 17
+     - The +-0.3 V rows ran at ss_cold as the narrowest swing, but the swing sweep puts it at
+       ss_hot (0.64 V differential against 0.81 V at ss_cold).
+     - low
+     - The overload rows run at ss_hot, with that reason.
+     - ``integrator_swing_overload``, ``conversion_overload``, ``y1_rms_ratio_overload`` and
+       ``y2_rms_ratio_overload``
+   * - 18
+     - Each cascode branch carried exactly half the tail, so a fully steered tail left the
+       steered side's NMOS cascode at zero current at the start of each P1.
+     - low
+     - The top sources are five 0.5 uA units a side (2.5 uA) and the sinks four 1 uA units,
+       so full steering leaves 1 uA in the cascode. The NMOS cascodes went to L 2, because
+       the larger branch current alone took the DC gain at ff_hot from 67.5 to 61.1 dB; with
+       L 2 it is 65.9 dB.
+     - ``int1_settling`` and ``ota_dc_gain`` rows on the extracted OTA

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import mod_dc, transient
+from benches import measure, mod_dc, transient
 from model import loop
 
 VDD = 1.8
@@ -98,3 +98,46 @@ def test_rms_ratios_miss_a_wrong_adder_weight_at_the_locked_inputs(vin):
     # a blind spot entered in the design review: these limit cycles do not move with the weights
     for wrong in ({"a2": 16.0}, {"a2": 4.0}, {"a1": 4.0}):
         assert mod_dc.rms_ratios(vin, *circuit(vin, **wrong)) == pytest.approx((1.0, 1.0))
+
+
+def stepped(k1=0.5, k2=0.25, previous=0.0, vin=0.1, pattern=None):
+    """Integrator samples built from the step equations with a Cs1 that keeps a share of the last DAC level."""
+    cycles = mod_dc.START + mod_dc.COUNTED
+    bits = np.where(np.random.default_rng(7).random(cycles) < 0.5, 1.0, -1.0) if pattern is None else pattern
+    y1, y2 = np.zeros(cycles), np.zeros(cycles)
+    for n in range(1, cycles):
+        y1[n] = y1[n - 1] + k1 * (vin - loop.FULL_SCALE * bits[n]) + k1 * previous * loop.FULL_SCALE * bits[n - 1]
+        y2[n] = y2[n - 1] + k2 * y1[n]
+    return y1, y2, bits
+
+
+def test_step_regression_finds_the_loop_coefficients():
+    steps = mod_dc.step_regression(*stepped(k1=0.55, k2=0.2))
+    assert steps["k1"] == pytest.approx(0.55, rel=1e-9)
+    assert steps["k2"] == pytest.approx(0.2, rel=1e-9)
+    assert steps["previous_bit_share"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_regression_sees_a_sampling_capacitor_that_keeps_the_last_bit():
+    # keeping 10 % of the last DAC level converts with no error, so only the regression sees it
+    steps = mod_dc.step_regression(*stepped(previous=0.1))
+    assert steps["k1"] == pytest.approx(0.5, rel=1e-9)
+    assert steps["previous_bit_share"] == pytest.approx(-0.1, rel=1e-9)
+
+
+def test_step_regression_on_the_ideal_loop():
+    bits, y1, y2 = loop.run(np.full(mod_dc.START + mod_dc.COUNTED, 0.2))
+    steps = mod_dc.step_regression(y1, y2, bits)
+    assert (steps["k1"], steps["k2"]) == pytest.approx((loop.K1, loop.K2), rel=1e-9)
+
+
+def test_step_regression_refuses_an_alternating_bit_pattern():
+    cycles = mod_dc.START + mod_dc.COUNTED
+    with pytest.raises(measure.MeasureError):
+        mod_dc.step_regression(*stepped(vin=0.0, pattern=np.tile([1.0, -1.0], cycles // 2)))
+
+
+def test_step_regression_refuses_a_short_run():
+    y1, y2, bits = stepped()
+    with pytest.raises(transient.BenchError):
+        mod_dc.step_regression(y1[:-1], y2[:-1], bits[:-1])

@@ -57,3 +57,15 @@ The OTA swing limit was first taken from a DC sweep of the open-loop input in 1 
 ## y2 rms ratio read the limit cycle, not the circuit
 
 The first whole sign-off run (commit c008229, `signoff run signoff/tokeel.toml` in CI) failed the y2_rms_ratio row with 1.61 at tt and -0.2 V, and 3 of its 12 values were outside 0.7 to 1.4. The circuit was sound: a regression of each integrator's steps on the bits gave k1 and k2 within 0.2 % of 1/2 and 1/4 at every corner. The reference was the cause. It was the ideal loop started from zero, and at a rational DC input the loop has several limit cycles, so which one it is in after the 32 start cycles depends on its state. The circuit reaches cycle 32 from its own reset and operating point, in another cycle of the same loop with up to 1.8 times the y2 rms. The reference now starts from the circuit's own y1 and y2 at the end of the start cycles. On the waveforms of that run this gives ratios from 0.915 to 1.041.
+
+## DC gain fell with wider cascode branches
+
+Raising the top sources from 1.5 to 2.5 uA a side, so that a fully steered tail no longer cuts the NMOS cascode off, took the OTA's DC gain at ff_hot from 67.5 to 61.1 dB (`signoff sim signoff/tokeel.toml ota_ac --corner ff_hot` at commit b6d5a1b with the new sources), 1.1 dB from the 60 dB row before any extraction. Both output resistances fall with the branch current. The NMOS cascodes went from W/L 3/1 to 6/2, which keeps their saturation voltage and gave 65.9 dB at ff_hot. Longer PMOS cascodes added only 0.9 dB and would have needed a new bias replica, so they stayed at 3/1.
+
+## Whole-modulator run too slow for CI
+
+A tt mod_dc of 288 cycles took 7.9 minutes alone and 17 to 27 minutes with eight runs at once, and the 14 runs made most of a 331 CPU-minute CI run. About 730 time points a cycle went into some twenty logic edges, each resolved in steps of 20 to 50 ps, and the 20 ns step cap added the rest. The cap is now 100 ns and the charge tolerance 0.1 pC, which a 60-cycle run at tt showed to leave the bits unchanged and every y1 step within 9 uV, and the run counts 192 cycles after 16 start cycles. The regression rows on k1 and k2 now check what the longer record was there for. The same tt run at 0.2 V took 3.3 minutes (`signoff sim signoff/tokeel.toml mod_dc --corner tt --at vin=0.2` on commit 43cf642 with these bench changes applied, two runs at once).
+
+## KLU found a false point in the swing sweep
+
+With `.options klu` one point of the OTA swing sweep at tt (a target of 0.72 V) converged to zero output with the input drive at its limit, where the default solver follows the target. KLU was also 8 % faster in the modulator's transient, but it is not used anywhere.
