@@ -8,7 +8,7 @@ from model import loop
 
 from . import measure, swing, transient
 
-START = 16
+START = 32
 COUNTED = 192
 CONDITION_LIMIT = 100
 PROBES = ["v(xmod.outp)", "v(xmod.outn)", "v(ph1)", "v(ph2)", "v(dout)", "v(dclk)"]

@@ -59,7 +59,7 @@ Rows whose bench does not exist yet name it and stand in ``signoff/pending``.
      - medium
      - ``mod_dc`` samples y1 at the end of each P1 and y2 at the end of each P2 and prints
        the rms of each over that of the ideal loop driven the same way, which starts from
-       the circuit's own state after the 16 start cycles.
+       the circuit's own state after the 32 start cycles.
      - ``y1_rms_ratio`` and ``y2_rms_ratio`` rows, 0.7 to 1.4 at every corner
    * - 6
      - The settling budget left out the feedback network's load (Ci1 in series with
@@ -92,8 +92,8 @@ Rows whose bench does not exist yet name it and stand in ``signoff/pending``.
      - medium, estimate
      - Circuit faults aim at block benches. One tt ``mod_dc`` run was timed to set the
        cycle count and the bench's minutes. Once the regression rows of row 16 checked the
-       loop's coefficients, the run was cut to 16 start and 192 counted cycles with a
-       100 ns step cap and a 0.1 pC charge tolerance, from 7.9 to 3.3 minutes at tt.
+       loop's coefficients, the run was cut to 32 start and 192 counted cycles with a
+       100 ns step cap and a 0.1 pC charge tolerance.
      - the CI run time, recorded in the README
    * - 10
      - With zero delays every chain tap moves in the divider's step, so phr and phs never

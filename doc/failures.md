@@ -64,8 +64,36 @@ Raising the top sources from 1.5 to 2.5 uA a side, so that a fully steered tail 
 
 ## Whole-modulator run too slow for CI
 
-A tt mod_dc of 288 cycles took 7.9 minutes alone and 17 to 27 minutes with eight runs at once, and the 14 runs made most of a 331 CPU-minute CI run. About 730 time points a cycle went into some twenty logic edges, each resolved in steps of 20 to 50 ps, and the 20 ns step cap added the rest. The cap is now 100 ns and the charge tolerance 0.1 pC, which a 60-cycle run at tt showed to leave the bits unchanged and every y1 step within 9 uV, and the run counts 192 cycles after 16 start cycles. The regression rows on k1 and k2 now check what the longer record was there for. The same tt run at 0.2 V took 3.3 minutes (`signoff sim signoff/tokeel.toml mod_dc --corner tt --at vin=0.2` on commit 43cf642 with these bench changes applied, two runs at once).
+A tt mod_dc of 288 cycles took 7.9 minutes alone and 17 to 27 minutes with eight runs at once, and the 14 runs made most of a 331 CPU-minute CI run. About 730 time points a cycle went into some twenty logic edges, each resolved in steps of 20 to 50 ps, and the 20 ns step cap added the rest. The cap is now 100 ns and the charge tolerance 0.1 pC, which a 60-cycle run at tt showed to leave the bits unchanged and every y1 step within 9 uV, and the run counts 192 cycles after 32 start cycles. The regression rows on k1 and k2 now check what the longer record was there for.
 
 ## KLU found a false point in the swing sweep
 
 With `.options klu` one point of the OTA swing sweep at tt (a target of 0.72 V) converged to zero output with the input drive at its limit, where the default solver follows the target. KLU was also 8 % faster in the modulator's transient, but it is not used anywhere.
+
+## Benches loaded the OTA with a short network
+
+The hand copies of the integrator network in the OTA decks had drifted from ip/modulator.spice. The loop decks and int1_settle lacked the adder's Ca0 branch, and ota_ac and ota_offset lacked Ci2, Ca2, the reset switches and the summing-node wiring. The modulator and every OTA bench now instantiate one sc_network subcircuit (ip/sc_network.spice). With the whole network as load, the unity-gain frequency of ota_ac fell 3 to 5 % and its DC gain 0.01 dB, and the P2 figures of ota_loop moved by up to 0.34 degrees at ss_cold. With Ca0 taken out of a scratch copy of the network, the new decks matched the old ones within 3e-6 at all four corners (`signoff sim` of each bench at each corner, schematic OTA, on 43cf642 with the network uncommitted).
+
+## Fixture check could pass a bad operating point
+
+The fixture drop was computed with abs() inside a behavioural source, which could report a non-converged operating point as passing. The fixtures now give three signed, linear drop nodes, and each deck adds their magnitudes in its control section.
+
+## Switch time constant read low
+
+The first sampling time constant of the switches bench came from the lag behind a reference ramp. It read the on-resistance peak about 6 % low and picked up millivolt spikes at the other phase's edges. The bench now reads each time constant by AC analysis at 33 levels from vcm - 0.2 to vcm + 0.2 V.
+
+## OTA layout rule and configuration slips
+
+KLayout's npc.2 rule failed where the nitride cuts of neighbouring minimum-length gates came too close, so each row of gates now gets one cut. Two foldp buses met on one track and their via2 cuts overlapped (via2.1a_b), so the script now places one via there and refuses to draw a bus into another net's. The DC gain row of signoff/ota.toml first read "met on the schematic", because bias, driver and tgate were listed as cells with no layout; they now come in through the configuration's spice includes, and the OTA is its only cell.
+
+## Loop gain at 1 kHz fell on the extracted OTA
+
+ota_loop's loop_gain_db, read at 1 kHz, went from 60.1 dB on the schematic to 55.5 dB on the extracted OTA at tt, with the phase margin at 88.6 and 88.2 degrees. The fixture holds cmfb only at DC, so at 1 kHz it floats and a small imbalance between its coupling to the two sides converts common mode into the differential loop. Evening the cmfb coupling by 0.25 fF in the extraction brought the figure back to 58.2 dB, and moving the cmfb track away from outn cut the imbalance to 0.19 fF without moving the figure. No row uses it; the DC gain of ota_ac is the same on both netlists.
+
+## Bench-building traps in ngspice
+
+Vectors made by `let` after an analysis live in that analysis's plot and vanish with `destroy all`, so the comparator offset search makes them before its first transient. `meas ... par()` is refused in control mode, so each output is measured and the difference taken. In a `let` line `<` is read as a redirection, so the switches bench uses `lt` and `ge`. A deck with `.tran` and `.meas` lines and a control block that calls `run` runs the transient twice in batch mode, and its param measures fail the second time, so the switches bench runs its AC level sweep in the control block without calling `run`.
+
+## Sixteen start cycles were too few at ss_cold
+
+With mod_dc cut to 16 start cycles, a schematic sign-off run (`signoff run` of signoff/tokeel.toml without the OTA's layout key, on e2cbb80 with uncommitted changes) failed conversion at ss_cold and 0.2 V with 0.0208 FS. The circuit and the ideal loop started from its state agreed exactly (ideal_bit_mean 0.479167), so the error was the record's. After reset the first three decisions at ss_cold were negative, y1 rose to 0.63 V, and the loop took until cycle 17 to walk it back into its limit cycle, so the counted window began at y1 = -0.65 V and ended at 0.15 V. That 0.8 V change over 192 cycles is 0.8 / (k1 0.4 V 192) = 0.021 FS. mod_dc is back to 32 start cycles, as it had before.
