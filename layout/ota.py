@@ -239,20 +239,7 @@ class Ota(Canvas):
         buses = {"topp": y + 0.5, "topn": y + 1.1, "outp": y + 1.7, "outn": y + 2.3}
         islands = [["vdd", "vdd"], ["topp", "outp"], ["topn", "outn", "topn"], ["topp", "outp", "topp"],
                    ["topn", "outn", "topn"], ["topp", "outp", "topp"], ["outn", "topn"], ["vdd", "vdd"]]
-        x = LEFT
-        for n, nets in enumerate(islands):
-            strips, pads = self.mos(x, y, w, l, len(nets) - 1, -1)
-            x = strips[-1][2] + 0.145 + 0.175 + 0.6
-            if nets[0] == "vdd":
-                self.tie(strips[-1 if n else 0], pads[0])
-                for strip in strips:
-                    self.extend(strip, rail)
-                continue
-            for strip, net in zip(strips, nets):
-                self.via("via1", middle(strip), buses[net])
-            for pad in pads:
-                self.via("via1", middle(pad), head)
-        end = x - 0.6
+        end = self.islands(LEFT, y, w, l, islands, -1, buses, head, rail, "vdd")
         for net, level in buses.items():
             self.bus(net, level, LEFT, end)
         self.bus("vbpc", head, LEFT, end)
@@ -261,6 +248,22 @@ class Ota(Canvas):
         self.rect("lvtn", LEFT - 0.2, y - 0.2, end + 0.2, y + w + 0.2)
         self.rect("nwell", LEFT - 0.5, y - 0.9, end + 0.5, rail + 0.5)
         return rail + 0.5, end
+
+    # diffusion islands left to right, the end ones dummies on the supply
+    def islands(self, x, y, w, l, islands, side, buses, head, rail, supply):
+        for n, nets in enumerate(islands):
+            strips, pads = self.mos(x, y, w, l, len(nets) - 1, side)
+            x = strips[-1][2] + 0.145 + 0.175 + 0.6
+            if nets[0] == supply:
+                self.tie(strips[-1 if n else 0], pads[0])
+                for strip in strips:
+                    self.extend(strip, rail)
+                continue
+            for strip, net in zip(strips, nets):
+                self.via("via1", middle(strip), buses[net])
+            for pad in pads:
+                self.via("via1", middle(pad), head)
+        return x - 0.6
 
     # input pair: two rows of four units in common centroid, dummy rows above and below, own well on tail
     def pair(self, y0):
@@ -311,19 +314,7 @@ class Ota(Canvas):
         head = y + w + 0.385
         buses = {"foldn": y + 2.0, "foldp": y + 3.0, "outp": y + 4.0, "outn": y + 5.0}
         islands = [["vss", "vss"], ["foldp", "outp"], ["outn", "foldn"], ["vss", "vss"]]
-        x = x0
-        for n, nets in enumerate(islands):
-            strips, pads = self.mos(x, y, w, l, 1, +1)
-            x = strips[-1][2] + 0.145 + 0.175 + 0.6
-            if nets[0] == "vss":
-                self.tie(strips[-1 if n else 0], pads[0])
-                for strip in strips:
-                    self.extend(strip, rail)
-                continue
-            for strip, net in zip(strips, nets):
-                self.via("via1", middle(strip), buses[net])
-            self.via("via1", middle(pads[0]), head)
-        end = x - 0.6
+        end = self.islands(x0, y, w, l, islands, +1, buses, head, rail, "vss")
         for net, level in buses.items():
             self.bus(net, level, x0, end)
         self.bus("vbnc", head, x0, end)
