@@ -36,33 +36,50 @@ so NTF = (1 - z^-1)^2 and STF = 1. The phase generator (rtl/phasegen.sv) divides
 
 ## Results
 
-Only SIGNOFF PASS is signed off. The project currently ends its sign-off run with SIGNOFF OPEN: every row that is not met yet, and every part that is not built yet, stands in `signoff/pending`, which CI prints.
+Only SIGNOFF PASS is signed off. The project currently ends its sign-off run of signoff/tokeel.toml with SIGNOFF OPEN: every row that is not met yet, and every part that is not built yet, stands in `signoff/pending`, which CI prints. signoff/ota.toml, the drawn OTA on its own, ends with SIGNOFF PASS.
 
-Each figure below is the worst of its row over the corners (tt, ss_cold, ss_hot, ff_hot) from `signoff run signoff/tokeel.toml`, run by `.ci/run` on a clean clone of commit 10c9513. Every block is simulated from its schematic, with estimated junction areas and wire loads, and no layout is drawn yet. The rows that the specification sets on the extracted OTA are therefore met on the schematic only so far.
+Each figure below is the worst of its row over the corners (tt, ss_cold, ss_hot, ff_hot). The extracted column comes from `.ci/run` on a clean clone of commit 0ef9ef5, where every bench that holds the OTA simulates the netlist that Magic extracted from its layout (capacitance only). The schematic column comes from `signoff run` on a copy of signoff/tokeel.toml without the OTA's layout key, on 52ba4d2, which has the same circuit and benches. The bias, comparator, switches and drivers are not drawn, so they are simulated from their schematics, with estimated junction areas and wire loads, in both columns.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| SNDR at -6 dBFS in the 1 kHz band (model) | at least 72 dB | | | open: the model is not built |
-| Supply current at typical | at most 25 uA | 8.64 uA transistors alone | tt | open: the phase generator's flow estimate is missing |
-| First-integrator settling error | at most 0.1 % | 0.00025 % | ss_hot | met (schematic) |
-| OTA phase margin, integrator 1 | at least 55 deg | 87.4 deg | ff_hot | met (schematic) |
-| OTA DC gain | at least 60 dB | 67.5 dB | ff_hot | met (schematic) |
-| OTA offset sigma, 30 samples | at most 4 mV | 2.10 mV | tt | met (schematic) |
-| Conversion at -0.2, 0 and 0.2 V, typical | at most 0.02 FS | 0 FS | tt | met (transistors) |
-| Conversion at -0.2, 0 and 0.2 V | at most 0.02 FS | 0 FS | every corner | met (transistors) |
-| Model agreement at -0.2, 0 and 0.2 V | at most 0.02 FS | | | open: the model is not built |
-| Integrator swing margin | at least 0 V | 0.401 V | ss_hot, -0.2 V | met (transistors) |
-| CMFB loop phase margin | at least 45 deg | 95.6 deg | ss_cold | met (schematic) |
-| Start-up | at most 100 us | 43.2 us | ss_hot | met (transistors) |
-| Phase generator bench, reset test, flow slack and routing | | | | open: not built |
-| OTA tail source-drain voltage (project) | at least 0.15 V | 0.478 V | ss_cold | met (schematic) |
-| OTA phase margin, integrator 2 (project) | at least 45 deg | 85.0 deg | ff_hot | met (schematic) |
-| y1 and y2 rms over the ideal loop (project) | 0.7 to 1.4 | 0.963 and 0.915 | ff_hot, 0.2 V | met (transistors) |
-| Swing margin, conversion and rms ratios at ±0.3 V (project) | as above | 0.532 V, 0 FS, 0.999 and 0.998 | ss_cold | met (transistors) |
-| Comparator decision with 1 mV (project) | at most 4.5 ns | 3.10 ns | ss_cold | met (schematic) |
-| OTA output reset time constant (project) | 2 ns at tt and ff_hot, 5 ns at ss | 0.34 ns and 2.14 ns | tt, ss_cold | met (schematic) |
+| Row | Limit | Schematic | Extracted OTA | Where (extracted) | Status |
+|---|---|---|---|---|---|
+| SNDR at -6 dBFS in the 1 kHz band (model) | at least 72 dB | | | | open: the model is not built |
+| Supply current at typical | at most 25 uA | | 10.58 uA transistors alone | tt | open: the phase generator's flow estimate is missing |
+| First-integrator settling error | at most 0.1 % | 0.00015 % | 0.00025 % | ss_hot | met |
+| OTA phase margin, integrator 1 | at least 55 deg | 87.4 deg | 87.0 deg | ff_hot | met |
+| OTA DC gain | at least 60 dB | 65.87 dB | 65.87 dB | ff_hot | met |
+| OTA offset sigma, 30 samples | at most 4 mV | 2.40 mV | 2.34 mV | tt | met |
+| Conversion at -0.2, 0 and 0.2 V, typical | at most 0.02 FS | 0 FS | 0 FS | tt | met |
+| Conversion at -0.2, 0 and 0.2 V | at most 0.02 FS | 0.0104 FS | 0 FS | every corner | met |
+| Model agreement at -0.2, 0 and 0.2 V | at most 0.02 FS | | | | open: the model is not built |
+| Integrator swing margin | at least 0 V | 0.378 V | 0.356 V | ss_hot, 0.2 V | met |
+| CMFB loop phase margin | at least 45 deg | 94.3 deg | 95.1 deg | ss_cold | met |
+| Start-up | at most 100 us | 37.3 us | 37.3 us | tt | met |
+| Phase generator bench, reset test, flow slack and routing | | | | | open: not built |
+| OTA tail source-drain voltage (project) | at least 0.15 V | 0.478 V | 0.478 V | ss_cold | met |
+| OTA phase margin, integrator 2 (project) | at least 45 deg | 84.9 deg | 84.4 deg | ff_hot | met |
+| y1 rms over the ideal loop (project) | 0.7 to 1.4 | 0.887 | 0.963 | tt, 0 V | met |
+| y2 rms over the ideal loop (project) | 0.7 to 1.4 | 0.861 | 0.888 | ff_hot, 0.2 V | met |
+| k1 from the y1 steps (project) | 0.49 to 0.51 | 0.4996 | 0.4996 | ff_hot, 0.2 V | met |
+| k2 from the y2 steps (project) | 0.245 to 0.255 | 0.2496 | 0.2496 | ff_hot, 0.2 V | met |
+| Previous bit's share of a y1 step (project) | at most 0.01 | 2.5e-5 | 2.5e-5 | ss_hot, 0.2 V | met |
+| Swing margin at ±0.3 V (project) | at least 0 V | 0.439 V | 0.375 V | ss_hot, -0.3 V | met |
+| Conversion at ±0.3 V (project) | at most 0.02 FS | 0 FS | 0.0104 FS | ss_hot, 0.3 V | met |
+| y1 and y2 rms ratios at ±0.3 V (project) | 0.7 to 1.4 | 0.999 and 1.056 | 0.999 and 1.003 | ss_hot | met |
+| OTA output common-mode error, 30 samples (project) | at most 20 mV | 5.66 mV | 5.55 mV | tt | met |
+| Comparator decision with 1 mV (project) | at most 4.5 ns | 3.10 ns | 3.10 ns | ss_cold | met (schematic) |
+| Comparator offset sigma, 30 samples (project) | at most 15 mV | 13.6 mV | 13.6 mV | tt | met (schematic) |
+| OTA output reset time constant (project) | 2 ns at tt and ff_hot, 5 ns at ss | 0.34 ns and 2.14 ns | same | tt, ss_cold | met (schematic) |
+| Largest sampling time constant (project) | at most 50 ns | 25.0 ns | same | ss_cold | met (schematic) |
 
-The stretch rows (78 dB SNDR at typical, 12 uA, and the in-band noise estimate) wait for the model and the flow. At tt the modulator converts 0.2 V to a bitstream mean of exactly 0.5 in the 256 counted cycles (mod_dc in the same run).
+The conversion figures are multiples of 1/192, the counted cycles of mod_dc, and which limit cycle a run settles into moves them between 0 and 0.0104 FS from one netlist to the other. The stretch rows (78 dB SNDR at typical, 12 uA, and the in-band noise estimate) wait for the model and the flow. The planted faults are caught: a standard-threshold input pair fails the tail headroom at ss_cold (0.046 V), and a pair drain drawn on the wrong fold node fails LVS in signoff/ota.toml.
+
+### OTA layout
+
+layout/ota.py draws the OTA with its CMFB capacitors and switches in 82.9 by 60.2 um (4992 um2 in `signoff run signoff/ota.toml`), clean in Magic's full rules and KLayout's deck, with 82 devices and 16 ports matched by netgen and 514 fF of extracted wiring. The input pair is a common-centroid array of 2 by 4 units with dummy rows and its own well on tail, the tail and top sources share one interdigitated row, and the cascodes and sinks are interdigitated pairs. The picture is doc/ota_layout.png (`make layout-png`).
+
+![OTA layout](doc/ota_layout.png)
+
+The corner crossings that the specification's ranges allow (slow and cold at 1.98 V, fast and hot at 1.62 V, fast and cold at 1.98 V, and passives against transistors) are run by `make crossings`, outside CI, and doc/crossings.md holds their figures.
 
 ## Ports
 
@@ -83,26 +100,34 @@ The stretch rows (78 dB SNDR at typical, 12 uA, and the in-band noise estimate) 
 
 | Path | Contents |
 |---|---|
-| ip/ | the blocks as hand-written SPICE subcircuits: ota, bias, comparator, tgate, driver, and the modulator that connects them |
+| ip/ | the blocks as hand-written SPICE subcircuits: ota, bias, comparator, tgate, driver, the switched-capacitor network that loads the OTA (sc_network), and the modulator that connects them |
+| layout/ | the OTA layout script (klayout.db) and the script that renders its picture |
 | rtl/ | the phase generator in SystemVerilog, its d_cosim wrapper and the delay-cell model generator |
-| benches/ | ngspice decks of the blocks, and the Python command benches of the whole modulator (mod_dc, startup, power) |
+| benches/ | ngspice decks of the blocks with their shared fixtures and loop-gain formulas, and the Python command benches of the whole modulator (mod_dc, startup, power) |
 | model/ | the ideal loop equations |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| tests/ | pytest suite, planted faults (tests/faults/) and test inputs |
-| doc/ | design review and design failures |
+| signoff/ | the sign-off configurations (tokeel.toml, and ota.toml for the drawn OTA), the locked limits and the list of open items |
+| crossings/ | the configuration of the corner crossings and their phase-generator slot bench |
+| tests/ | pytest suite, planted faults (tests/faults/) and test inputs (tests/cases/) |
+| doc/ | design review, design failures, corner crossings and the layout picture |
 
 ## Tools
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with d_cosim, Verilator 5 with --timing, Icarus Verilog, Yosys, OpenROAD, GNU make and gcc, the SKY130 PDK under $PDK_ROOT, and Python 3.11 with the packages in requirements.txt.
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with d_cosim, Verilator 5 with --timing, Icarus Verilog, Yosys, OpenROAD, Magic, netgen, KLayout with its Python module (klayout.db, in $PYTHON_EXE or python3), GNU make and gcc, the SKY130 PDK under $PDK_ROOT, and Python 3.11 with the packages in requirements.txt, which make installs.
 
 ## Use
 
-Convert a DC input on the transistor modulator at typical and print its bitstream mean (bit_mean) and the other mod_dc figures:
+Convert a DC input on the transistor modulator at typical and print its bitstream mean (bit_mean) and the other mod_dc figures. make first installs the pinned Python packages, builds the d_cosim libraries and draws the OTA:
 
     make convert VIN=0.1
+
+Draw the OTA (build/layout/ota.gds), render its picture, and run the corner crossings:
+
+    make layout
+    make layout-png
+    make crossings
 
 Run the tests and the sign-off, as CI does:
 
     .ci/run
 
-`.ci/run` installs the pinned Python packages and calls `make test`, which builds the d_cosim libraries, runs the pytest suite, runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. On a clean clone of commit 10c9513 it took 23.9 minutes on 8 cores. One whole-modulator transient of mod_dc (288 cycles) took 7.9 minutes in `signoff sim signoff/tokeel.toml mod_dc --corner tt --at vin=0.1`, and the sign-off run holds 14 of them.
+`.ci/run` checks the machine's tools and calls `make test`, which installs the pinned Python packages, builds the d_cosim libraries and the OTA layout, runs the pytest suite, runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. On a clean clone of commit 0ef9ef5 with an empty HOME it took 12.3 minutes on 8 cores and 76.5 CPU-minutes of user time (`time .ci/run`). Each of its 14 mod_dc runs (32 start and 192 counted cycles) took 4.0 to 5.0 minutes with eight running at once, where one of 288 cycles took 17 to 27 minutes before.

@@ -61,22 +61,19 @@ ff_hot_rchigh is the worst crossing for the OTA by the block figures. It has the
 |---|---|---|
 | mod_dc.error_fs at 0.2 V | at most 0.02 | 0 (bit mean exactly 0.5) |
 | mod_dc.swing_margin_v at 0.2 V | at least 0 | 0.307 (swing limit 0.645 V) |
-| mod_dc.y1_rms_ratio at 0.2 V | 0.7 to 1.4 | 1.054 |
-| mod_dc.y2_rms_ratio at 0.2 V | 0.7 to 1.4 | 1.155 |
+| mod_dc.y1_rms_ratio at 0.2 V | 0.7 to 1.4 | 1.043 |
+| mod_dc.y2_rms_ratio at 0.2 V | 0.7 to 1.4 | 1.121 |
 | mod_dc.k1 at 0.2 V | 0.49 to 0.51 | 0.4995 |
 | mod_dc.k2 at 0.2 V | 0.245 to 0.255 | 0.2496 |
-| mod_dc.previous_bit_share at 0.2 V | at most 0.01 | 5.6e-6 |
+| mod_dc.previous_bit_share at 0.2 V | at most 0.01 | 3.8e-6 |
 | startup.settle_us | at most 100 | 35.4 |
 
-mod_dc runs 16 start cycles and counts the next 192. The largest integrator output is y1's peak of 0.339 V, which leaves the margin of 0.307 V. That is below the 0.401 V that the README records for ss_hot at -0.2 V from the sign-off run of 10c9513 (`signoff run signoff/tokeel.toml`), which had an earlier OTA schematic and counted 256 cycles, so fast transistors at 1.62 V and 85 C may give the narrowest swing of all. We have not run ss_hot on e2cbb80 for this document to compare like with like. The step regression finds both coefficients within 0.2 % of 1/2 and 1/4, and Cs1 carries almost nothing of the previous bit.
+mod_dc runs 32 start cycles and counts the next 192. The largest integrator output is y1's peak of 0.339 V, which leaves the margin of 0.307 V. The sign-off run of `.ci/run` on a clean clone of 0ef9ef5, with the same extracted OTA and the same mod_dc, gave its narrowest margin at ss_hot and 0.2 V, 0.356 V, so fast transistors at 1.62 V and 85 C with high capacitors give the narrowest swing of all, by 0.05 V. The step regression finds both coefficients within 0.2 % of 1/2 and 1/4, and Cs1 carries almost nothing of the previous bit.
 
 ## Runs
 
-Every figure above comes from one run of `make layout` followed by `make crossings CROSSING_JOBS=2`, which ran `signoff run -j 2 crossings/tokeel_crossings.toml` with its report in build/signoff/tokeel_crossings/report.json. It was made on commit e2cbb80 with uncommitted changes to crossings/tokeel_crossings.toml (the drawn OTA and the rows added above) and doc/crossings.md. The verdict was SIGNOFF PASS, with 24 of 24 spec items passed. The d_cosim libraries of the crossings were already built, so make did not rebuild them.
+Every figure above comes from one run of `make layout` followed by `make crossings CROSSING_JOBS=2`, which ran `signoff run -j 2 crossings/tokeel_crossings.toml` with its report in build/signoff/tokeel_crossings/report.json. It was made on commit 52ba4d2, with the layout drawn by the script of 0ef9ef5, which writes the same GDS. The verdict was SIGNOFF PASS, with 24 of 24 spec items passed. The d_cosim libraries of the crossings were already built, so make did not rebuild them. The worst block figure of each row equals that of an earlier run on e2cbb80, and the mod_dc figures moved with its start cycles, which went from 16 to 32.
 
 | Part | Wall time |
 |---|---|
-| Block benches at the five crossings | 2.1 min |
-| mod_dc at ff_hot_rchigh, 0.2 V | 3.9 min |
-| startup at ff_hot_rchigh, beside mod_dc | 1.1 min |
-| Whole run | 6.0 min wall, 9.3 min CPU |
+| Whole run | 6.5 min wall, 9.8 min CPU, beside a sign-off run of the schematic on 6 cores |
