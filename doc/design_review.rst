@@ -204,5 +204,5 @@ worked the cases below.
      - The top sources are five 0.5 uA units a side (2.5 uA) and the sinks four 1 uA units,
        so full steering leaves 1 uA in the cascode. The NMOS cascodes went to L 2, because
        the larger branch current alone took the DC gain at ff_hot from 67.5 to 61.1 dB; with
-       L 2 it is 65.9 dB.
+       L 2 it is 65.9 dB (``ota_ac`` at ff_hot, runs named in ``doc/failures.md``).
      - ``int1_settling`` and ``ota_dc_gain`` rows on the extracted OTA

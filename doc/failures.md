@@ -64,11 +64,11 @@ Raising the top sources from 1.5 to 2.5 uA a side, so that a fully steered tail 
 
 ## Whole-modulator run too slow for CI
 
-A tt mod_dc of 288 cycles took 7.9 minutes alone and 17 to 27 minutes with eight runs at once, and the 14 runs made most of a 331 CPU-minute CI run. About 730 time points a cycle went into some twenty logic edges, each resolved in steps of 20 to 50 ps, and the 20 ns step cap added the rest. The cap is now 100 ns and the charge tolerance 0.1 pC, which a 60-cycle run at tt showed to leave the bits unchanged and every y1 step within 9 uV, and the run counts 192 cycles after 32 start cycles. The regression rows on k1 and k2 now check what the longer record was there for.
+A tt mod_dc of 288 cycles took 7.9 minutes alone (`signoff sim signoff/tokeel.toml mod_dc --corner tt --at vin=0.2` on 43cf642) and 17 to 27 minutes with eight runs at once, and the 14 runs made most of a 331 CPU-minute CI run (`.ci/run` on a clean clone of b6d5a1b). About 730 time points a cycle went into some twenty logic edges, each resolved in steps of 20 to 50 ps, and the 20 ns step cap added the rest. The cap is now 100 ns and the charge tolerance 0.1 pC, which a 60-cycle run at tt showed to leave the bits unchanged and every y1 step within 9 uV (ngspice on the deck of that tt run cut to 60 cycles, with and without the option), and the run counts 192 cycles after 32 start cycles. The regression rows on k1 and k2 now check what the longer record was there for.
 
 ## KLU found a false point in the swing sweep
 
-With `.options klu` one point of the OTA swing sweep at tt (a target of 0.72 V) converged to zero output with the input drive at its limit, where the default solver follows the target. KLU was also 8 % faster in the modulator's transient, but it is not used anywhere.
+With `.options klu` one point of the OTA swing sweep at tt (a target of 0.72 V, ngspice on the swing deck of the same tt mod_dc run on 43cf642) converged to zero output with the input drive at its limit, where the default solver follows the target. KLU was also 8 % faster in the modulator's transient, but it is not used anywhere.
 
 ## Benches loaded the OTA with a short network
 
@@ -88,7 +88,7 @@ KLayout's npc.2 rule failed where the nitride cuts of neighbouring minimum-lengt
 
 ## Loop gain at 1 kHz fell on the extracted OTA
 
-ota_loop's loop_gain_db, read at 1 kHz, went from 60.1 dB on the schematic to 55.5 dB on the extracted OTA at tt, with the phase margin at 88.6 and 88.2 degrees. The fixture holds cmfb only at DC, so at 1 kHz it floats and a small imbalance between its coupling to the two sides converts common mode into the differential loop. Evening the cmfb coupling by 0.25 fF in the extraction brought the figure back to 58.2 dB, and moving the cmfb track away from outn cut the imbalance to 0.19 fF without moving the figure. No row uses it; the DC gain of ota_ac is the same on both netlists.
+ota_loop's loop_gain_db, read at 1 kHz, went from 60.1 dB on the schematic to 55.5 dB on the extracted OTA at tt, with the phase margin at 88.6 and 88.2 degrees (`signoff sim signoff/tokeel.toml ota_loop --corner tt` with and without the layout key, on 43cf642 with the layout uncommitted). The fixture holds cmfb only at DC, so at 1 kHz it floats and a small imbalance between its coupling to the two sides converts common mode into the differential loop. Evening the cmfb coupling by 0.25 fF in the extraction brought the figure back to 58.2 dB, and moving the cmfb track away from outn cut the imbalance to 0.19 fF without moving the figure. No row uses it; the DC gain of ota_ac is the same on both netlists.
 
 ## Bench-building traps in ngspice
 
@@ -97,3 +97,7 @@ Vectors made by `let` after an analysis live in that analysis's plot and vanish 
 ## Sixteen start cycles were too few at ss_cold
 
 With mod_dc cut to 16 start cycles, a schematic sign-off run (`signoff run` of signoff/tokeel.toml without the OTA's layout key, on e2cbb80 with uncommitted changes) failed conversion at ss_cold and 0.2 V with 0.0208 FS. The circuit and the ideal loop started from its state agreed exactly (ideal_bit_mean 0.479167), so the error was the record's. After reset the first three decisions at ss_cold were negative, y1 rose to 0.63 V, and the loop took until cycle 17 to walk it back into its limit cycle, so the counted window began at y1 = -0.65 V and ended at 0.15 V. That 0.8 V change over 192 cycles is 0.8 / (k1 0.4 V 192) = 0.021 FS. mod_dc is back to 32 start cycles, as it had before.
+
+## A schematic-only fault went unseen on the drawn OTA
+
+Once signoff/tokeel.toml had the OTA's layout key, the planted ota_standard_pair fault patched only ip/ota.spice, while every bench simulated the extraction of the unchanged layout, so the tail headroom row still passed and the faults check failed (`signoff run signoff/tokeel.toml --only faults` on e2cbb80). The patch now draws the pair without its lvtn layer as well, with `make layout` as its build, and the CI run of 0ef9ef5 caught it at ss_cold with 0.046 V of tail headroom.
