@@ -67,8 +67,10 @@ def input_volts(name="SIGNOFF_VIN"):
     return volts
 
 
-def deck(conditions, title, sources, stop, probes, output, step=100e-9):
+def deck(conditions, title, sources, stop, probes, output, step=100e-9, chopped=True):
     """The deck text: models, cells, the modulator and phase generator, the bench's own sources, a transient.
+
+    chopped sets the phase generator's chop_en, high for the chopped first stage.
 
     step caps the simulator's own step between edges, where the truncation-error control sets it
     anyway. From 20 to 100 ns it cut a 20-cycle tt run from 33 to 29 s and moved no sample of y1
@@ -86,8 +88,9 @@ def deck(conditions, title, sources, stop, probes, output, step=100e-9):
         # d_cosim moves every output by its own delay, 1 ns unless set
         f'.model phasegen_logic d_cosim simulation="{conditions.cosim}" delay=0.1n',
         sources,
-        "xmod vdd 0 vinp vinn vrefp vrefn vcm vcmi ibias ph1 ph1d ph2 ph2d phr phs phc dacp dacn cmp modulator",
-        "xgen vdd 0 clk rst_n cmp ph1 ph1d ph2 ph2d phr phs phc dacp dacn dout dclk phasegen",
+        mode_input(chopped),
+        "xmod vdd 0 vinp vinn vrefp vrefn vcm vcmi ibias ph1 ph1d ph2 ph2d phr phs phc dacp dacn chop cmp modulator",
+        "xgen vdd 0 clk rst_n chop_en cmp ph1 ph1d ph2 ph2d phr phs phc dacp dacn chop dout dclk phasegen",
         "* logic input load",
         "cclk clk 0 5f",
         "* A charge tolerance of 0.1 pC relaxes the truncation-error control only on charges below",
@@ -134,6 +137,30 @@ def clock(release):
         f"vrstsrc rst_source 0 pwl(0 0 {release:g} 0 {release + 2e-9:g} {{vdd}})",
         "rrst rst_source rst_n 500",
         "crst rst_n 0 5f",
+    ])
+
+
+def chop_mode(name="SIGNOFF_CHOP"):
+    """The modulator's mode for this run: True for the chopped first stage, the default, False for unchopped."""
+    text = os.environ.get(name)
+    if text is None:
+        return True
+    try:
+        level = float(text)
+    except ValueError:
+        raise BenchError(f"{name} = {text!r} is not 0 or 1") from None
+    if level not in (0.0, 1.0):
+        raise BenchError(f"{name} = {text!r} is not 0 or 1")
+    return level == 1.0
+
+
+def mode_input(chopped):
+    """chop_en, a static mode input, through the same impedance as the other logic inputs."""
+    level = "{vdd}" if chopped else "0"
+    return "\n".join([
+        f"vchopensrc chop_en_source 0 {level}",
+        "rchopen chop_en_source chop_en 500",
+        "cchopen chop_en 0 5f",
     ])
 
 
