@@ -45,7 +45,7 @@ xdrv_ph2ds vdd 0 ph2d_ins ph2ds ph2dbs driver wn=2 wp=5
 rs_phrs phr_srcs phr_ins 1k
 xdrv_phrs vdd 0 phr_ins phrs phrbs driver wn=2 wp=5
 
-xotas vdd 0 sumns sumps outps outns cmfbs vcms vbps vbpcs vbncs vbns ph1s ph1bs ph2s ph2bs ota
+xotas vdd 0 sumns sumps outps outns cmfbs vcms vbps vbpcs vbncs vbns ph1s ph1bs ph2s ph2bs 0 vdd ota
 
 * start-up fixture, released over the first 10 ns
 * It gives the operating point the CMFB's steady state, which a floating cmfb node cannot
@@ -92,7 +92,7 @@ xdrv_ph2dl vdd 0 ph2d_inl ph2dl ph2dbl driver wn=2 wp=5
 rs_phrl phr_srcl phr_inl 1k
 xdrv_phrl vdd 0 phr_inl phrl phrbl driver wn=2 wp=5
 
-xotal vdd 0 sumnl sumpl outpl outnl cmfbl vcml vbpl vbpcl vbncl vbnl ph1l ph1bl ph2l ph2bl ota
+xotal vdd 0 sumnl sumpl outpl outnl cmfbl vcml vbpl vbpcl vbncl vbnl ph1l ph1bl ph2l ph2bl 0 vdd ota
 
 * start-up fixture, released over the first 10 ns
 * It gives the operating point the CMFB's steady state, which a floating cmfb node cannot

@@ -17,7 +17,7 @@ rrefn vrefn_src vrefn 500
 iref vdd_bias ibias 1u
 
 xbias vdd_bias 0 ibias vbp vbpc vbnc vbn bias
-xota vdd_ota 0 inp inn outp outn cmfb vcm vbp vbpc vbnc vbn ph1 ph1b ph2 ph2b ota
+xota vdd_ota 0 inp inn outp outn cmfb vcm vbp vbpc vbnc vbn ph1 ph1b ph2 ph2b 0 vdd_ota ota
 
 * phases held static, ph1 high
 xdrv1 vdd 0 vdd ph1 ph1b driver

@@ -25,7 +25,7 @@ rrefnd1 vrefn_srcd1 vrefnd1 500
 irefd1 vdd ibiasd1 1u
 xbiasd1 vdd 0 ibiasd1 vbpd1 vbpcd1 vbncd1 vbnd1 bias
 
-xotad1 vdd 0 sumnd1 sumpd1 outpd1 outnd1 cmfbd1 vcmd1 vbpd1 vbpcd1 vbncd1 vbnd1 on onb off offb ota
+xotad1 vdd 0 sumnd1 sumpd1 outpd1 outnd1 cmfbd1 vcmd1 vbpd1 vbpcd1 vbncd1 vbnd1 on onb off offb 0 vdd ota
 
 * the CMFB fixture is direct here and carries the drive
 xfixd1 outpd1 outnd1 sumnd1 sumpd1 cmfbd1 vcmd1 vcmid1 vbnd1 dc_fixture_cm_drive
@@ -60,7 +60,7 @@ rrefno1 vrefn_srco1 vrefno1 500
 irefo1 vdd ibiaso1 1u
 xbiaso1 vdd 0 ibiaso1 vbpo1 vbpco1 vbnco1 vbno1 bias
 
-xotao1 vdd 0 sumno1 sumpo1 outpo1 outno1 cmfbo1 vcmo1 vbpo1 vbpco1 vbnco1 vbno1 on onb off offb ota
+xotao1 vdd 0 sumno1 sumpo1 outpo1 outno1 cmfbo1 vcmo1 vbpo1 vbpco1 vbnco1 vbno1 on onb off offb 0 vdd ota
 
 xfixo1 outpo1 outno1 sumno1 sumpo1 cmfbo1 vcmo1 vcmio1 vbno1 dc_fixture
 * common-mode drive, 1 A in all
@@ -95,7 +95,7 @@ rrefnd2 vrefn_srcd2 vrefnd2 500
 irefd2 vdd ibiasd2 1u
 xbiasd2 vdd 0 ibiasd2 vbpd2 vbpcd2 vbncd2 vbnd2 bias
 
-xotad2 vdd 0 sumnd2 sumpd2 outpd2 outnd2 cmfbd2 vcmd2 vbpd2 vbpcd2 vbncd2 vbnd2 off offb on onb ota
+xotad2 vdd 0 sumnd2 sumpd2 outpd2 outnd2 cmfbd2 vcmd2 vbpd2 vbpcd2 vbncd2 vbnd2 off offb on onb 0 vdd ota
 
 * the CMFB fixture is direct here and carries the drive
 xfixd2 outpd2 outnd2 sumnd2 sumpd2 cmfbd2 vcmd2 vcmid2 vbnd2 dc_fixture_cm_drive
@@ -126,7 +126,7 @@ rrefno2 vrefn_srco2 vrefno2 500
 irefo2 vdd ibiaso2 1u
 xbiaso2 vdd 0 ibiaso2 vbpo2 vbpco2 vbnco2 vbno2 bias
 
-xotao2 vdd 0 sumno2 sumpo2 outpo2 outno2 cmfbo2 vcmo2 vbpo2 vbpco2 vbnco2 vbno2 off offb on onb ota
+xotao2 vdd 0 sumno2 sumpo2 outpo2 outno2 cmfbo2 vcmo2 vbpo2 vbpco2 vbnco2 vbno2 off offb on onb 0 vdd ota
 
 xfixo2 outpo2 outno2 sumno2 sumpo2 cmfbo2 vcmo2 vcmio2 vbno2 dc_fixture
 * common-mode drive, 1 A in all

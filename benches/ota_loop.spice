@@ -23,7 +23,7 @@ rrefn1 vrefn_src1 vrefn1 500
 iref1 vdd ibias1 1u
 xbias1 vdd 0 ibias1 vbp1 vbpc1 vbnc1 vbn1 bias
 
-xota1 vdd 0 inp1 inn1 outp1 outn1 cmfb1 vcm1 vbp1 vbpc1 vbnc1 vbn1 on onb off offb ota
+xota1 vdd 0 inp1 inn1 outp1 outn1 cmfb1 vcm1 vbp1 vbpc1 vbnc1 vbn1 on onb off offb 0 vdd ota
 
 * loop break at each OTA input, driven antisymmetrically
 * Tian's double injection keeps the DC point and every load in place and gives the
@@ -65,7 +65,7 @@ rrefn2 vrefn_src2 vrefn2 500
 iref2 vdd ibias2 1u
 xbias2 vdd 0 ibias2 vbp2 vbpc2 vbnc2 vbn2 bias
 
-xota2 vdd 0 inp2 inn2 outp2 outn2 cmfb2 vcm2 vbp2 vbpc2 vbnc2 vbn2 off offb on onb ota
+xota2 vdd 0 inp2 inn2 outp2 outn2 cmfb2 vcm2 vbp2 vbpc2 vbnc2 vbn2 off offb on onb 0 vdd ota
 
 * loop break at each OTA input, driven antisymmetrically
 * Tian's double injection keeps the DC point and every load in place and gives the

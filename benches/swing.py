@@ -19,7 +19,7 @@ def deck(conditions, output):
         f"vcmisrc vcmi 0 {transient.VCMI}",
         "iref vdd ibias 1u",
         "xbias vdd 0 ibias vbp vbpc vbnc vbn bias",
-        "xota vdd 0 inp inn outp outn cmfb vcm vbp vbpc vbnc vbn ph1 ph1b ph2 ph2b ota",
+        "xota vdd 0 inp inn outp outn cmfb vcm vbp vbpc vbnc vbn ph1 ph1b ph2 ph2b 0 vdd ota",
         "xdrv1 vdd 0 vdd ph1 ph1b driver",
         "xdrv2 vdd 0 0 ph2 ph2b driver",
         "* The CMFB capacitors hold vcm - vbn in the clocked circuit, so a source sensing the",

@@ -1,7 +1,7 @@
 * Tokeel second-order modulator with one shared OTA
 .include "sc_network.spice"
 
-.subckt modulator vdd vss vinp vinn vrefp vrefn vcm vcmi ibias ph1 ph1d ph2 ph2d phr phs phc dacp dacn cmp
+.subckt modulator vdd vss vinp vinn vrefp vrefn vcm vcmi ibias ph1 ph1d ph2 ph2d phr phs phc dacp dacn chop cmp
 
 * Phase drivers
 xdrv1 vdd vss ph1 p1 p1b driver wn=2 wp=5
@@ -13,11 +13,14 @@ xdrvs vdd vss phs ps psb driver wn=2 wp=5
 xdrvc vdd vss phc pc pcb driver wn=2 wp=5
 xdrvdp vdd vss dacp dp dpb driver wn=2 wp=5
 xdrvdn vdd vss dacn dn dnb driver wn=2 wp=5
+xdrvch vdd vss chop ch chb driver wn=2 wp=5
 
 * Shared OTA and its bias
 * The positive signal path sums into the OTA's inverting input, so outp rises with vinp.
+* The chopper sits inside the OTA cell, at its terminals, so every switch of the network, the
+* adder's among them, sees one polarity in both chop states and needs no crossed copy.
 xbias vdd vss ibias vbp vbpc vbnc vbn bias
-xota vdd vss sumn sump outp outn cmfb vcm vbp vbpc vbnc vbn p1 p1b p2 p2b ota
+xota vdd vss sumn sump outp outn cmfb vcm vbp vbpc vbnc vbn p1 p1b p2 p2b ch chb ota
 
 * Reset, integrators and adder
 xnet vdd vss sump sumn outp outn vinp vinn vrefp vrefn vcm vcmi

@@ -14,7 +14,7 @@ xs1dpp vdd vss b1p vrefp dp dpb tgate wn=2 wp=4
 xs1dnp vdd vss b1p vrefn dn dnb tgate wn=2 wp=4
 xs1cp vdd vss t1p vcmi p2 p2b tgate wn=2 wp=4
 xs1tp vdd vss t1p sump p1 p1b tgate wn=2 wp=4
-xcs1p t1p b1p sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xcs1p t1p b1p sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 * estimated bottom-plate and wire capacitance
 cb1p b1p vss 25f
 ct1p t1p vss 5f
@@ -25,20 +25,20 @@ xs1dpn vdd vss b1n vrefn dp dpb tgate wn=2 wp=4
 xs1dnn vdd vss b1n vrefp dn dnb tgate wn=2 wp=4
 xs1cn vdd vss t1n vcmi p2 p2b tgate wn=2 wp=4
 xs1tn vdd vss t1n sumn p1 p1b tgate wn=2 wp=4
-xcs1n t1n b1n sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xcs1n t1n b1n sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 cb1n b1n vss 25f
 ct1n t1n vss 5f
 
 * Integrator 1 feedback, two Cs1 units a side for k1 = 1/2
 xs1fip vdd vss f1ip sump p1 p1b tgate wn=4 wp=8
 xs1fop vdd vss f1op outp p1 p1b tgate wn=4 wp=8
-xci1pa f1ip f1op sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xci1pb f1ip f1op sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xci1pa f1ip f1op sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xci1pb f1ip f1op sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 cf1op f1op vss 50f
 xs1fin vdd vss f1in sumn p1 p1b tgate wn=4 wp=8
 xs1fon vdd vss f1on outn p1 p1b tgate wn=4 wp=8
-xci1na f1in f1on sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xci1nb f1in f1on sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xci1na f1in f1on sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xci1nb f1in f1on sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 cf1on f1on vss 50f
 
 * Integrator 2 sampling of y1

@@ -14,7 +14,7 @@ rrefn vrefn_src vrefn 500
 iref vdd ibias 1u
 
 xbias vdd 0 ibias vbp vbpc vbnc vbn bias
-xota vdd 0 sumn sump outp outn cmfb vcm vbp vbpc vbnc vbn off offb off offb ota
+xota vdd 0 sumn sump outp outn cmfb vcm vbp vbpc vbnc vbn off offb off offb 0 vdd ota
 
 * static phases: every switch open except the adder's sum switches, as in R1 before the reset
 xdrvon vdd 0 vdd on onb driver

@@ -42,7 +42,7 @@ xdrv_ph2d vdd 0 ph2d_in ph2d ph2db driver wn=2 wp=5
 rs_phr phr_src phr_in 1k
 xdrv_phr vdd 0 phr_in phr phrb driver wn=2 wp=5
 
-xota vdd 0 sumn sump outp outn cmfb vcm vbp vbpc vbnc vbn ph1 ph1b ph2 ph2b ota
+xota vdd 0 sumn sump outp outn cmfb vcm vbp vbpc vbnc vbn ph1 ph1b ph2 ph2b 0 vdd ota
 
 * start-up fixture, released over the first 10 ns, as in int1_settle
 bfix fix 0 v=(v(outp)+v(outn))/2-v(vcm)+v(vbn)
