@@ -14,6 +14,7 @@ RELEASE = 2e-6
 STOP = 18e-6
 
 OUTPUTS = ["ph1", "ph1d", "ph2", "ph2d", "phr", "phs", "phc"]
+SIGNALS = OUTPUTS + ["chop"]
 
 # cmp toggles every second modulator cycle, so both DAC selects and both bit values occur
 DECK = """\
@@ -29,8 +30,10 @@ vrst rst_source 0 pwl(0 0 {release:g} 0 {release_end:g} {{vdd}})
 rrst rst_source rst_n 500
 vcmp cmp_source 0 pulse(0 {{vdd}} 3.3u 2n 2n {cmp_high:g}n {cmp_period:g}n)
 rcmp cmp_source cmp 1k
+vchopen chop_en_source 0 {{vdd}}
+rchopen chop_en_source chop_en 500
 
-xgen vdd 0 clk rst_n cmp ph1 ph1d ph2 ph2d phr phs phc dacp dacn dout dclk phasegen
+xgen vdd 0 clk rst_n chop_en cmp ph1 ph1d ph2 ph2d phr phs phc dacp dacn chop dout dclk phasegen
 
 .control
 tran 0.05n {stop:g}
@@ -71,6 +74,25 @@ def trail(early, late):
     return starts, ends
 
 
+def chop_margins(time, volts, sums, level):
+    """Shortest time from the start of R1 to a chop edge and from a chop edge to its end.
+
+    R1 is the slot of the adder sum (phs), and every chop edge must fall inside one.
+    """
+    edges = np.sort(np.concatenate([measure.crossings(time, volts, level, rising=rising)
+                                    for rising in (True, False)]))
+    if len(edges) < 3:
+        raise measure.MeasureError(f"chop changes {len(edges)} times, fewer than three")
+    after, before = [], []
+    for edge in edges:
+        owner = [slot for slot in sums if slot[0] < edge < slot[1]]
+        if len(owner) != 1:
+            raise measure.MeasureError(f"chop changes at {edge * 1e9:.1f} ns, outside R1")
+        after.append(edge - owner[0][0])
+        before.append(owner[0][1] - edge)
+    return min(after), min(before)
+
+
 def slot_figures(waves, vdd):
     """Shortest slots of a run, in ns. Every output must pulse at least three times."""
     level = vdd / 2
@@ -97,6 +119,8 @@ def slot_figures(waves, vdd):
         settle.append(rise - owner[0][0])
         margin.append(owner[0][1] - fall)
 
+    chop_after, chop_before = chop_margins(waves["time"], waves["chop"], found["phs"], level)
+
     return {
         "reset_slot_ns": min(reset) * 1e9,
         "reset_slot_max_ns": max(reset) * 1e9,
@@ -107,6 +131,8 @@ def slot_figures(waves, vdd):
         "strobe_ns": min(fall - rise for rise, fall in found["phc"]) * 1e9,
         "sum_to_strobe_ns": min(settle) * 1e9,
         "strobe_to_end_ns": min(margin) * 1e9,
+        "chop_after_reset_start_ns": chop_after * 1e9,
+        "chop_before_reset_end_ns": chop_before * 1e9,
     }
 
 
@@ -126,10 +152,10 @@ def run():
         corner=corner, vdd=vdd, library=library, wrapper=ROOT / "benches" / "phasegen.spice",
         high=period / 2 - 2, period=period, release=RELEASE, release_end=RELEASE + 2e-9,
         cmp_high=2 * period - 2, cmp_period=4 * period, stop=STOP, output=output,
-        vectors=" ".join(f"v({name})" for name in OUTPUTS))
+        vectors=" ".join(f"v({name})" for name in SIGNALS))
     transient.simulate(SimpleNamespace(folder=folder), "slots", text)
-    table = transient.read_table(output, [f"v({name})" for name in OUTPUTS])
-    waves = {"time": table["time"], **{name: table[f"v({name})"] for name in OUTPUTS}}
+    table = transient.read_table(output, [f"v({name})" for name in SIGNALS])
+    waves = {"time": table["time"], **{name: table[f"v({name})"] for name in SIGNALS}}
     for name, value in slot_figures(waves, vdd).items():
         print(f"{name} = {value:.4f}")
 

@@ -1,14 +1,16 @@
 `timescale 1ns / 1ps
 
 // Phase generator of the shared-OTA modulator. The register q toggles on every rising clock
-// edge and names the period (q = 1 in period 1), and a chain of 56 kit delay cells delays it.
-// Every slot edge is a tap of that chain, so the reset slot, the non-overlap gaps and the
-// bottom-plate delays are whole numbers of cell delays and move with the corner. The DAC
-// selects gate the delayed phase 1 with the comparator's latched decision, and the bitstream
-// register takes that decision on the edge that starts period 2.
+// edge and names the period (q = 1 in period 1), and every slot edge is a tap of a chain of 56
+// kit delay cells behind it, so the reset slot, the non-overlap gaps and the bottom-plate delays
+// are whole numbers of cell delays and move with the corner. The DAC selects gate the delayed
+// phase 1 with the comparator's latched decision, and the bitstream register takes that decision
+// on the edge that starts period 2. The chop register is clocked by a tap in the middle of R1,
+// where the OTA is being reset, and toggles once a modulator cycle while chop_en is high.
 module phasegen (
     input  logic clk,
     input  logic rst_n,
+    input  logic chop_en,
     input  logic cmp,
     output logic ph1,
     output logic ph1d,
@@ -19,6 +21,7 @@ module phasegen (
     output logic phc,
     output logic dacp,
     output logic dacn,
+    output logic chop,
     output logic dout,
     output logic dclk
 );
@@ -27,6 +30,7 @@ module phasegen (
   localparam int BottomPlate = 4;
   localparam int ResetStart = 8;
   localparam int StrobeStart = 18;
+  localparam int ChopRelease = 28;
   localparam int StrobeEnd = 44;
   localparam int ResetEnd = 48;
   localparam int PhaseStart = 52;
@@ -81,5 +85,13 @@ module phasegen (
   // DAC selects
   assign dacp = ph1d & cmp;
   assign dacn = ph1d & !cmp;
+
+  // chop state
+  // The tap rises only in R1, 20 cell delays after the slot starts and as many before it ends.
+  // The flow constrains this register with a generated clock of half the clock frequency.
+  always_ff @(posedge chain[ChopRelease] or negedge rst_n) begin
+    if (!rst_n) chop <= 1'b0;
+    else chop <= chop_en & !chop;
+  end
 
 endmodule

@@ -3,23 +3,25 @@
 // d_cosim top of the phase generator. vlnggen orders ports by name, so the pins travel in one
 // vector each way, most significant bit first, which is also the order of the d_cosim port lists.
 module phasegen_cosim (
-    input  logic [2:0]  inputs,
-    output logic [10:0] outputs
+    input  logic [3:0]  inputs,
+    output logic [11:0] outputs
 );
 
   phasegen core (
-      .clk(inputs[2]),
-      .rst_n(inputs[1]),
+      .clk(inputs[3]),
+      .rst_n(inputs[2]),
+      .chop_en(inputs[1]),
       .cmp(inputs[0]),
-      .ph1(outputs[10]),
-      .ph1d(outputs[9]),
-      .ph2(outputs[8]),
-      .ph2d(outputs[7]),
-      .phr(outputs[6]),
-      .phs(outputs[5]),
-      .phc(outputs[4]),
-      .dacp(outputs[3]),
-      .dacn(outputs[2]),
+      .ph1(outputs[11]),
+      .ph1d(outputs[10]),
+      .ph2(outputs[9]),
+      .ph2d(outputs[8]),
+      .phr(outputs[7]),
+      .phs(outputs[6]),
+      .phc(outputs[5]),
+      .dacp(outputs[4]),
+      .dacn(outputs[3]),
+      .chop(outputs[2]),
       .dout(outputs[1]),
       .dclk(outputs[0])
   );

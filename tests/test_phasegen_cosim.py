@@ -33,12 +33,18 @@ LATENCY = 0.65
 # Reset slot length planned for each corner (ns)
 PLANNED_RESET = {"tt": 20.0, "ss_cold": 38.0, "ff_hot": 14.0}
 
-OUTPUTS = ["ph1", "ph1d", "ph2", "ph2d", "phr", "phs", "phc", "dacp", "dacn", "dout", "dclk"]
-SIGNALS = ["clk", "rst_n", "cmp"] + OUTPUTS
+OUTPUTS = ["ph1", "ph1d", "ph2", "ph2d", "phr", "phs", "phc", "dacp", "dacn", "chop", "dout",
+           "dclk"]
+SIGNALS = ["clk", "rst_n", "chop_en", "cmp"] + OUTPUTS
+
+# chop is released 20 cell delays into R1
+CHOP_RELEASE = 20
 
 # rst_n is released at 5 us, asserted again 14 ns into an R1 slot and released so that the
 # next period 1 falls on the same clock edges as before.
 # cmp changes in the middle of period 2, so a bit taken on the wrong clock edge differs.
+# chop_en falls in the second period 2 after the release, with chop high, and rises again two
+# R1 slots later.
 DECK = """\
 phasegen cosim check
 .param vdd={vdd}
@@ -52,8 +58,10 @@ vrst rst_source 0 PWL(0 0 5u 0 5.002u {{vdd}} 21.600u {{vdd}} 21.602u 0 24.0u 0 
 rrst rst_source rst_n 500
 vcmp cmp_source 0 PULSE(0 {{vdd}} 8.89u 2n 2n {cmp_high}n {cmp_period}n)
 rcmp cmp_source cmp 1k
+vchopen chop_en_source 0 PWL(0 {{vdd}} 8u {{vdd}} 8.002u 0 15u 0 15.002u {{vdd}})
+rchopen chop_en_source chop_en 500
 
-xphasegen vdd 0 clk rst_n cmp ph1 ph1d ph2 ph2d phr phs phc dacp dacn dout dclk phasegen
+xphasegen vdd 0 clk rst_n chop_en cmp ph1 ph1d ph2 ph2d phr phs phc dacp dacn chop dout dclk phasegen
 
 .control
 set num_threads=1
@@ -326,6 +334,35 @@ def test_bitstream(run):
         edge = run.clock_edges[run.clock_edges < strobe][-1]
         bit = level_at(run.waves, "dout", strobe + 10)
         assert bit == level_at(run.waves, "cmp", edge), f"dout wrong after {edge:.0f} ns"
+
+
+def test_chop(run):
+    first = [slot for slot in run.pulse["phr"] if run.period_one(slot)]
+    edges = np.sort(np.concatenate(crossings(run.waves["time"], run.waves["chop"])))
+    assert len(edges) >= 4
+    for edge in edges:
+        # the reset clears chop wherever it falls
+        if run.in_reset(edge):
+            continue
+        owner = [slot for slot in first if slot[0] < edge < slot[1]]
+        assert owner, f"chop changes at {edge:.1f} ns, outside R1"
+        assert edge - owner[0][0] == pytest.approx(CHOP_RELEASE * run.rise, rel=0.03)
+
+    # against a register that takes chop_en at the release and clears in reset
+    state, previous, toggles, clears = False, 0.0, 0, 0
+    for slot in first:
+        if run.reset_between(previous, slot[0]) or run.cut(slot):
+            state = False
+        if not run.cut(slot):
+            enabled = level_at(run.waves, "chop_en", slot[0] + CHOP_RELEASE * run.rise)
+            expected = enabled and not state
+            assert level_at(run.waves, "chop", slot[1] - 0.5) == expected, (
+                f"chop wrong after R1 at {slot[0]:.0f} ns")
+            toggles += enabled
+            clears += state and not enabled
+            state = expected
+        previous = slot[1]
+    assert toggles >= 4 and clears == 1
 
 
 @pytest.mark.parametrize("corner", sorted(PLANNED_RESET))

@@ -8,6 +8,9 @@ VDD = 1.8
 PERIOD = 1000.0
 EDGE = 0.2
 
+# chop tap of the synthetic chain, off the middle of R1 so that its two margins differ
+CHOP_TAP = 26
+
 
 def logic(time, intervals):
     """A logic waveform high over the given intervals (ns), with EDGE ns ramps centred on each edge."""
@@ -21,7 +24,7 @@ def logic(time, intervals):
 
 def chain_slots(first, second, periods=8):
     """Pulses (ns) of the phase generator's outputs with a cell delay of first in period 1 and second in period 2."""
-    slots = {name: [] for name in phasegen_slots.OUTPUTS}
+    slots = {name: [] for name in phasegen_slots.SIGNALS}
     for index in range(periods):
         start = index * PERIOD
         delay, following = (first, second) if index % 2 == 0 else (second, first)
@@ -32,6 +35,8 @@ def chain_slots(first, second, periods=8):
         if index % 2 == 0:
             slots["phs"].append((start + 8 * delay, start + 48 * delay))
             slots["phc"].append((start + 18 * delay, start + 44 * delay))
+        if index % 4 == 0:
+            slots["chop"].append((start + CHOP_TAP * delay, start + 2 * PERIOD + CHOP_TAP * delay))
     return slots
 
 
@@ -53,6 +58,8 @@ def test_figures_of_a_known_chain(first, second):
     assert figures["strobe_ns"] == pytest.approx(26 * first, abs=0.01)
     assert figures["sum_to_strobe_ns"] == pytest.approx(10 * first, abs=0.01)
     assert figures["strobe_to_end_ns"] == pytest.approx(4 * first, abs=0.01)
+    assert figures["chop_after_reset_start_ns"] == pytest.approx((CHOP_TAP - 8) * first, abs=0.01)
+    assert figures["chop_before_reset_end_ns"] == pytest.approx((48 - CHOP_TAP) * first, abs=0.01)
 
 
 def test_overlap_gives_a_negative_gap():
@@ -66,6 +73,20 @@ def test_strobe_outside_its_slot_fails():
     slots = chain_slots(0.5, 0.5)
     slots["phc"] = [(rise, fall + 30.0) for rise, fall in slots["phc"]]
     with pytest.raises(measure.MeasureError, match="outside"):
+        phasegen_slots.slot_figures(waves(slots), VDD)
+
+
+def test_chop_outside_its_slot_fails():
+    slots = chain_slots(0.5, 0.5)
+    slots["chop"] = [(rise + PERIOD, fall + PERIOD) for rise, fall in slots["chop"]]
+    with pytest.raises(measure.MeasureError, match="outside R1"):
+        phasegen_slots.slot_figures(waves(slots), VDD)
+
+
+def test_chop_that_never_toggles_fails():
+    slots = chain_slots(0.5, 0.5)
+    slots["chop"] = []
+    with pytest.raises(measure.MeasureError, match="chop changes 0 times"):
         phasegen_slots.slot_figures(waves(slots), VDD)
 
 
