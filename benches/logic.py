@@ -56,12 +56,12 @@ def delay_model(folder, corner="tt"):
     return path
 
 
-def simulate(folder, testbench, top, model, plusargs=()):
+def simulate(folder, testbench, top, model, plusargs=(), rtl=RTL):
     """Compile one testbench with the RTL and the cell model, run it, and return what it printed."""
     image = folder / f"{top}.vvp"
     image.unlink(missing_ok=True)
     compiled = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), "-s", top,
-                               str(testbench), str(RTL), str(model)],
+                               str(testbench), str(rtl), str(model)],
                               cwd=folder, capture_output=True, text=True)
     (folder / f"{top}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or not image.is_file():

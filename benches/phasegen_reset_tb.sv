@@ -1,20 +1,57 @@
 `timescale 1ns / 100fs
 
-// Unknown outputs of the phase generator during and after reset
+// Unknown outputs of the phase generator during and after reset, chopped and unchopped
 module phasegen_reset_tb;
   localparam real Period = 1953.125;
   localparam real Assert = 5.0;
   localparam real Release = 3 * Period + 500.0;
   localparam real Fill = 100.0;
-  localparam int Outputs = 11;
+  localparam int Outputs = 12;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic cmp = 1'b0;
-  logic ph1, ph1d, ph2, ph2d, phr, phs, phc, dacp, dacn, dout, dclk;
-  wire [Outputs-1:0] outputs = {dclk, dout, dacn, dacp, phc, phs, phr, ph2d, ph2, ph1d, ph1};
 
-  phasegen dut (.*);
+  // one generator in each mode, index 0 with chop_en low and 1 with chop_en high
+  wire [Outputs-1:0] unchopped, chopped;
+
+  phasegen unchopped_dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .chop_en(1'b0),
+      .cmp(cmp),
+      .ph1(unchopped[0]),
+      .ph1d(unchopped[1]),
+      .ph2(unchopped[2]),
+      .ph2d(unchopped[3]),
+      .phr(unchopped[4]),
+      .phs(unchopped[5]),
+      .phc(unchopped[6]),
+      .dacp(unchopped[7]),
+      .dacn(unchopped[8]),
+      .chop(unchopped[9]),
+      .dout(unchopped[10]),
+      .dclk(unchopped[11])
+  );
+
+  phasegen chopped_dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .chop_en(1'b1),
+      .cmp(cmp),
+      .ph1(chopped[0]),
+      .ph1d(chopped[1]),
+      .ph2(chopped[2]),
+      .ph2d(chopped[3]),
+      .phr(chopped[4]),
+      .phs(chopped[5]),
+      .phc(chopped[6]),
+      .dacp(chopped[7]),
+      .dacn(chopped[8]),
+      .chop(chopped[9]),
+      .dout(chopped[10]),
+      .dclk(chopped[11])
+  );
 
   initial begin
     #(Period / 4);
@@ -39,22 +76,30 @@ module phasegen_reset_tb;
       6: return "phc";
       7: return "dacp";
       8: return "dacn";
-      9: return "dout";
+      9: return "chop";
+      10: return "dout";
       default: return "dclk";
     endcase
   endfunction
 
-  bit [Outputs-1:0] unknown = '0;
+  bit [Outputs-1:0] unknown [0:1] = '{'0, '0};
   int instants = 0;
+
+  function automatic logic pin(input int mode, input int k);
+    return mode == 1 ? chopped[k] : unchopped[k];
+  endfunction
 
   task automatic sample(input string when);
     instants++;
-    for (int k = 0; k < Outputs; k++)
-      if ($isunknown(outputs[k])) begin
-        if (!unknown[k])
-          $fdisplay(32'h8000_0002, "phasegen_reset_tb: %s is %b at %.3f ns (%s)", name(k),
-                    outputs[k], $realtime, when);
-        unknown[k] = 1'b1;
+    for (int mode = 0; mode < 2; mode++)
+      for (int k = 0; k < Outputs; k++) begin
+        logic level = pin(mode, k);
+        if ($isunknown(level)) begin
+          if (!unknown[mode][k])
+            $fdisplay(32'h8000_0002, "phasegen_reset_tb: %s is %b at %.3f ns with chop_en %0d (%s)",
+                      name(k), level, $realtime, mode, when);
+          unknown[mode][k] = 1'b1;
+        end
       end
   endtask
 
@@ -110,7 +155,7 @@ module phasegen_reset_tb;
     end
 
     $fdisplay(32'h8000_0002, "phasegen_reset_tb: %0d instants sampled", instants);
-    $display("unknown_outputs = %0d", $countones(unknown));
+    $display("unknown_outputs = %0d", $countones(unknown[0]) + $countones(unknown[1]));
     $finish(0);
   end
 endmodule

@@ -16,15 +16,20 @@ module phasegen_tb;
   localparam real ResetMin = 16.0;
   localparam real ResetMax = 24.0;
   localparam real CmpDelay = 3.0;
+  localparam real ChopAfterStart = 2.0;
+  localparam real ChopBeforeEnd = 5.0;
+  localparam real ChopAmbiguity = 0.3;
+  localparam real ChopSpread = 0.1;
 
   // output indices
   localparam int Ph1 = 0, Ph1d = 1, Ph2 = 2, Ph2d = 3, Phr = 4, Phs = 5, Phc = 6;
   localparam int Dacp = 7, Dacn = 8, Dout = 9, Dclk = 10, Outputs = 11;
 
   logic clk = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n;
   logic cmp = 1'b0;
-  logic ph1, ph1d, ph2, ph2d, phr, phs, phc, dacp, dacn, dout, dclk;
+  logic chop_en = 1'b1;
+  logic ph1, ph1d, ph2, ph2d, phr, phs, phc, dacp, dacn, chop, dout, dclk;
   wire [Outputs-1:0] outputs = {dclk, dout, dacn, dacp, phc, phs, phr, ph2d, ph2, ph1d, ph1};
 
   phasegen dut (.*);
@@ -236,10 +241,182 @@ module phasegen_tb;
         fail($sformatf("bit at %.3f ns is %b, cmp was %b", $realtime, dout, cmp_at_edge));
     end
 
+  // chop and chop_en records
+  localparam int MaxChanges = 1024;
+  real chop_time [0:MaxChanges-1];
+  logic chop_level [0:MaxChanges-1];
+  int chop_changes = 0;
+  real mode_time [0:MaxChanges-1];
+  logic mode_level [0:MaxChanges-1];
+  int mode_changes = 0;
+
+  always @(chop)
+    if (armed) begin
+      if ($isunknown(chop)) fail($sformatf("chop is %b at %.3f ns", chop, $realtime));
+      else if (chop_changes < MaxChanges) begin
+        chop_time[chop_changes] = $realtime;
+        chop_level[chop_changes] = chop;
+        chop_changes++;
+      end
+    end
+
+  always @(chop_en)
+    if (armed && mode_changes < MaxChanges) begin
+      mode_time[mode_changes] = $realtime;
+      mode_level[mode_changes] = chop_en;
+      mode_changes++;
+    end
+
+  // levels of chop_en and chop at a time, from their records
+  function automatic logic mode_at(input real time_ns);
+    logic level = 1'b1;
+    for (int i = 0; i < mode_changes && mode_time[i] <= time_ns; i++) level = mode_level[i];
+    return level;
+  endfunction
+
+  function automatic logic chop_at(input real time_ns);
+    logic level = 1'b0;
+    for (int i = 0; i < chop_changes && chop_time[i] <= time_ns; i++) level = chop_level[i];
+    return level;
+  endfunction
+
+  // chop_en drops, each at one point of the cycle and in one chop state
+  localparam int InP1 = 0, InP2 = 1, InR2 = 2, BeforeRelease = 3, AfterRelease = 4, Points = 5;
+  localparam real InPhase = 600.0;
+  localparam real InSecondSlot = 10.0;
+  // The release is 20 cell delays into R1, about 11 ns at tt, and these straddle it
+  localparam real EarlyInSlot = 9.0;
+  localparam real LateInSlot = 13.0;
+  localparam int Tries = 4;
+
+  function automatic string point_name(input int point);
+    case (point)
+      InP1: return "P1";
+      InP2: return "P2";
+      InR2: return "R2";
+      BeforeRelease: return "R1 before the release";
+      default: return "R1 after the release";
+    endcase
+  endfunction
+
+  task automatic wait_point(input int point);
+    case (point)
+      InP1: begin
+        @(posedge ph1);
+        #(InPhase);
+      end
+      InP2: begin
+        @(posedge ph2);
+        #(InPhase);
+      end
+      InR2: begin
+        @(negedge ph1);
+        @(posedge phr);
+        #(InSecondSlot);
+      end
+      BeforeRelease: begin
+        @(posedge phs);
+        #(EarlyInSlot);
+      end
+      default: begin
+        @(posedge phs);
+        #(LateInSlot);
+      end
+    endcase
+  endtask
+
+  int drops = 0;
+
+  task automatic drop_chop_en(input int point, input logic state);
+    for (int attempt = 0; attempt < Tries; attempt++) begin
+      wait_point(point);
+      if (chop === state) begin
+        chop_en = 1'b0;
+        repeat (2) @(posedge phs);
+        wait_point(point);
+        chop_en = 1'b1;
+        repeat (2) @(posedge phs);
+        drops++;
+        return;
+      end
+    end
+    fail($sformatf("chop never %b in %s to drop chop_en", state, point_name(point)));
+  endtask
+
   initial begin
     #(Release);
+    repeat (3) @(posedge phs);
+    for (int point = 0; point < Points; point++)
+      for (int state = 0; state < 2; state++) drop_chop_en(point, 1'(state));
+  end
+
+  // chop against R1, and against a register that takes chop_en at the release
+  function automatic void check_chop();
+    real release_offset = Open;
+    logic state = 1'b0;
+    int slots = 0, toggles = 0, holds = 0;
+
+    for (int i = 0; i < chop_changes; i++) begin
+      int slot = holder(Phr, chop_time[i], chop_time[i]);
+      if (slot < 0 || slot_kind(slot) != 1) begin
+        fail($sformatf("chop changes outside R1 at %.3f ns", chop_time[i]));
+        continue;
+      end
+      if (chop_time[i] - rise[Phr][slot] < ChopAfterStart)
+        fail($sformatf("chop changes %.3f ns after R1 starts at %.3f ns",
+                       chop_time[i] - rise[Phr][slot], rise[Phr][slot]));
+      if (fall[Phr][slot] - chop_time[i] < ChopBeforeEnd)
+        fail($sformatf("chop changes %.3f ns before R1 ends at %.3f ns",
+                       fall[Phr][slot] - chop_time[i], fall[Phr][slot]));
+      if (release_offset == Open) release_offset = chop_time[i] - rise[Phr][slot];
+      else if (chop_time[i] - rise[Phr][slot] > release_offset + ChopSpread
+               || chop_time[i] - rise[Phr][slot] < release_offset - ChopSpread)
+        fail($sformatf("chop changes %.3f ns into R1 at %.3f ns, against %.3f ns before",
+                       chop_time[i] - rise[Phr][slot], chop_time[i], release_offset));
+    end
+    if (release_offset == Open) begin
+      fail("chop never changes inside R1");
+      return;
+    end
+
+    for (int j = 0; j < count[Phr]; j++) begin
+      real release_time = rise[Phr][j] + release_offset;
+      logic enabled, expected, final_level;
+      int changes = 0;
+      if (fall[Phr][j] == Open || slot_kind(j) != 1) continue;
+      for (int i = 0; i < mode_changes; i++)
+        if (mode_time[i] > release_time - ChopAmbiguity
+            && mode_time[i] < release_time + ChopAmbiguity)
+          fail($sformatf("chop_en changes at %.3f ns, too close to the release at %.3f ns",
+                         mode_time[i], release_time));
+      enabled = mode_at(release_time);
+      expected = enabled ? !state : 1'b0;
+      for (int i = 0; i < chop_changes; i++)
+        if (rise[Phr][j] <= chop_time[i] && chop_time[i] <= fall[Phr][j]) changes++;
+      final_level = chop_at(fall[Phr][j]);
+      if (changes != (expected != state) || final_level !== expected)
+        fail($sformatf("chop changes %0d times in R1 at %.3f ns and ends at %b, not %b",
+                       changes, rise[Phr][j], final_level, expected));
+      slots++;
+      if (enabled) toggles++;
+      else holds++;
+      state = expected;
+    end
+    if (slots < Cycles - 1 || toggles < Cycles / 2 || holds < 2 * Points)
+      fail($sformatf("chop judged in %0d R1 slots, %0d with chop_en high and %0d low", slots,
+                     toggles, holds));
+    if (drops != 2 * Points)
+      fail($sformatf("chop_en dropped %0d times, not %0d", drops, 2 * Points));
+  endfunction
+
+  // Reset is asserted from the unknown power-up level, so that the asynchronous resets see an edge
+  initial begin
+    #1.0;
+    rst_n = 1'b0;
+    #(Release - $realtime);
     rst_n = 1'b1;
     armed = 1'b1;
+    if (chop !== 1'b0) fail($sformatf("chop is %b at the release of reset", chop));
     #(2 * Cycles * Period + 900.0);
     armed = 1'b0;
 
@@ -251,6 +428,7 @@ module phasegen_tb;
     check_slots();
     check_dac();
     check_bitstream();
+    check_chop();
 
     for (int k = 0; k < Outputs; k++)
       if (k != Dacp && k != Dacn && k != Dout && count[k] < Cycles - 1)

@@ -1,3 +1,6 @@
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from benches import logic, logic_power
@@ -61,3 +64,65 @@ def test_power_is_read():
 def test_power_without_its_activity_or_total_fails(changes):
     with pytest.raises(BenchError):
         logic_power.read_power(power_log(**changes))
+
+
+# The benches on the RTL, and on patched copies of it that each must fail
+def run_bench(folder, rtl=logic.RTL):
+    model = logic.delay_model(folder)
+    return {name: logic.read_figure(logic.simulate(folder, testbench, top, model, rtl=rtl), name)
+            for name, testbench, top in logic.BENCHES}
+
+
+def patched(folder, changes):
+    text = logic.RTL.read_text()
+    for old, new in changes:
+        assert text.count(old) == 1, f"{old!r} is not in the RTL exactly once"
+        text = text.replace(old, new)
+    copy = folder / "rtl" / "phasegen.sv"
+    copy.parent.mkdir()
+    copy.write_text(text)
+    return copy
+
+
+def test_rtl_passes(tmp_path):
+    assert run_bench(tmp_path) == {"failures": 0, "unknown_outputs": 0}
+
+
+CHOP = "chop <= chop_en & !chop;"
+RELEASE = "localparam int ChopRelease = 28;"
+
+
+@pytest.mark.parametrize("changes", [
+    # chop switches in R2
+    [("posedge chain[ChopRelease]", "negedge chain[ChopRelease]")],
+    # chop keeps toggling after chop_en falls
+    [(CHOP, "chop <= !chop;")],
+    # chop stays crossed after chop_en falls
+    [(CHOP, "chop <= chop_en ? !chop : chop;")],
+    # chop_en taken at the clock edge, ahead of the release
+    [("  // chop state\n",
+      "  logic mode;\n  always_ff @(posedge clk) mode <= chop_en;\n  // chop state\n"),
+     (CHOP, "chop <= mode & !chop;")],
+    # released before R1, 1.1 ns into it and 1.1 ns before its end
+    [(RELEASE, "localparam int ChopRelease = 4;")],
+    [(RELEASE, "localparam int ChopRelease = 10;")],
+    [(RELEASE, "localparam int ChopRelease = 46;")],
+], ids=["in_r2", "ignores_chop_en", "holds_when_disabled", "mode_at_clock", "before_r1",
+        "early_in_r1", "late_in_r1"])
+def test_chop_faults_fail_the_bench(tmp_path, changes):
+    figures = run_bench(tmp_path, patched(tmp_path, changes))
+    assert figures["failures"] > 0
+
+
+def test_chop_without_reset_is_unknown(tmp_path):
+    rtl = patched(tmp_path, [("if (!rst_n) chop <= 1'b0;", "if (!rst_n) chop <= chop;")])
+    assert run_bench(tmp_path, rtl)["unknown_outputs"] == 2
+
+
+def test_planted_fault_applies_and_fails(tmp_path):
+    patch = Path(__file__).parent / "faults" / "phasegen_reset_overlaps_phase.patch"
+    copy = patched(tmp_path, [])
+    done = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(patch)], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert run_bench(tmp_path, copy)["failures"] > 0
