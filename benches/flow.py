@@ -27,7 +27,10 @@ LIBERTY = {
 }
 
 # chain taps of rtl/phasegen.sv, 0 being the register q
-TAPS = (0, 4, 8, 18, 48, 52, 56)
+TAPS = (0, 4, 8, 18, 28, 48, 52, 56)
+
+# R1 runs from tap 8 to tap 48 on the rise of q, and tap 28 clocks the chop register
+RESET_START, CHOP_RELEASE, RESET_END = 8, 28, 48
 
 # slot name and its (start, end) tap pairs
 SLOTS = {
@@ -61,26 +64,51 @@ foreach instance [[ord::get_db_block] getInsts] {{
 }}
 puts "stages = [llength [lsort -unique $stages]]"
 
-# register q, through any buffers ahead of the chain
-proc driver {{pin}} {{
-  foreach other [get_pins -of_objects [get_nets -of_objects $pin]] {{
+# registers q and chop, each through any buffers after it
+proc net_driver {{net}} {{
+  foreach other [get_pins -of_objects $net] {{
     if {{[get_property $other direction] eq "output"}} {{
       return $other
     }}
   }}
-  error "no driver on [get_full_name $pin]"
+  error "no driver on [get_full_name $net]"
 }}
-set q [driver [get_pins {{delay\[0\].stage/A}}]]
-while {{[get_property [get_lib_cells -of_objects [get_cells -of_objects $q]] is_buffer]}} {{
-  set q [driver [get_pins -of_objects [get_cells -of_objects $q] -filter "direction == input"]]
+proc register_output {{pin}} {{
+  while {{[get_property [get_lib_cells -of_objects [get_cells -of_objects $pin]] is_buffer]}} {{
+    set input [get_pins -of_objects [get_cells -of_objects $pin] -filter "direction == input"]
+    set pin [net_driver [get_nets -of_objects $input]]
+  }}
+  set clock_pin [get_pins -of_objects [get_cells -of_objects $pin] -filter "name == CLK"]
+  if {{[llength $clock_pin] != 1}} {{
+    error "[get_full_name $pin] is not the output of a register"
+  }}
+  return $pin
 }}
-set register [get_cells -of_objects $q]
-set clock_pin [get_pins -of_objects $register -filter "name == CLK"]
-if {{[llength $clock_pin] != 1}} {{
-  error "register [get_full_name $register] has no CLK pin"
-}}
+set q [register_output [net_driver [get_nets -of_objects [get_pins {{delay\[0\].stage/A}}]]]]
+set clock_pin [get_pins -of_objects [get_cells -of_objects $q] -filter "name == CLK"]
 puts "register = [get_full_name $q]"
 puts "tap clock rise = [get_property $clock_pin arrival_min_rise]"
+set chop [register_output [net_driver [get_nets chop]]]
+puts "chop register = [get_full_name $chop]"
+
+# The pin's own arrival property also holds an unclocked arrival from the chain, so the chop
+# edge is read from the early paths that chop_clock launches through it.
+foreach edge {{rise fall}} {{
+  set arrivals {{}}
+  foreach path_end [find_timing_paths -path_delay min -${{edge}}_through $chop -group_path_count 1] {{
+    if {{[get_name [get_property $path_end startpoint_clock]] ne "chop_clock"}} {{
+      continue
+    }}
+    foreach point [get_property $path_end points] {{
+      if {{[get_full_name [get_property $point pin]] eq [get_full_name $chop]}} {{
+        lappend arrivals [get_property $point arrival]
+      }}
+    }}
+  }}
+  if {{[llength $arrivals] > 0}} {{
+    puts "chop $edge = [tcl::mathfunc::min {{*}}$arrivals]"
+  }}
+}}
 
 foreach tap {{{taps}}} {{
   if {{$tap == 0}} {{
@@ -128,7 +156,13 @@ def parse_timing(text):
             found["stages"] = int(match.group(1))
         elif match := re.fullmatch(r"tap (\d+) (rise|fall) = (\S+)", line):
             found["taps"][int(match.group(1)), match.group(2)] = number(match.group(3), line)
+        elif match := re.fullmatch(r"chop (rise|fall) = (\S+)", line):
+            edges = found.setdefault("chop", {})
+            if match.group(1) in edges:
+                raise BenchError(f"two chop {match.group(1)} arrivals in the timing log")
+            edges[match.group(1)] = number(match.group(2), line)
     missing = [key for key in ("setup", "hold", "stages") if key not in found]
+    missing += [f"chop {edge}" for edge in ("rise", "fall") if edge not in found.get("chop", {})]
     missing += [f"tap {tap} {edge}" for tap in TAPS for edge in ("rise", "fall")
                 if (tap, edge) not in found["taps"]]
     if missing:
@@ -141,6 +175,21 @@ def slots(taps):
     return {name: min(taps[end, edge] - taps[start, edge]
                       for start, end in pairs for edge in ("rise", "fall"))
             for name, pairs in SLOTS.items()}
+
+
+def chop_margins(taps, chop):
+    """Time (ns) from the start of R1 to the earlier chop edge, and from the later one to its end.
+
+    R1 is the reset slot on the rise of q, so its ends are the rising taps. A chop edge that comes
+    before its own release tap means that STA did not propagate the chain into the chop clock.
+    """
+    if min(chop.values()) <= taps[CHOP_RELEASE, "rise"]:
+        raise BenchError(f"chop switches at {min(chop.values()):.4f} ns, before tap {CHOP_RELEASE} "
+                         f"rises at {taps[CHOP_RELEASE, 'rise']:.4f} ns")
+    return {
+        "chop_after_reset_start": min(chop.values()) - taps[RESET_START, "rise"],
+        "chop_before_reset_end": taps[RESET_END, "rise"] - max(chop.values()),
+    }
 
 
 def route_violations(log_text, report_text):
@@ -212,8 +261,11 @@ def run():
     figures["delay_cells_rtl"] = rtl_stages(folder)
     figures["delay_cells_missing"] = figures["delay_cells_rtl"] - figures["delay_cells_routed"]
 
-    lengths = {corner: slots(timing[corner]["taps"]) for corner in LIBERTY}
-    for name in SLOTS:
+    lengths = {}
+    for corner in LIBERTY:
+        taps = timing[corner]["taps"]
+        lengths[corner] = slots(taps) | chop_margins(taps, timing[corner]["chop"])
+    for name in lengths["slow"]:
         for corner in LIBERTY:
             figures[f"{name}_{corner}_ns"] = lengths[corner][name]
         figures[f"{name}_ns"] = min(lengths[corner][name] for corner in LIBERTY)

@@ -3,13 +3,20 @@ import pytest
 from benches import flow
 from benches.transient import BenchError
 
-# early arrivals (ns) of a chain of 0.35 ns cells after a 0.4 ns clock-to-q, falling 2 % faster
+# early arrivals (ns) of a chain of 0.35 ns cells after a 0.4 ns clock-to-q, falling 2 % faster,
+# and of the chop register 0.3 ns (rise) and 0.25 ns (fall) after tap 28 rises
 CELL = 0.35
+CHOP_RISE = 0.4 + 28 * CELL + 0.3
+CHOP_FALL = 0.4 + 28 * CELL + 0.25
+CHOP = (f"{CHOP_RISE:.6f}", f"{CHOP_FALL:.6f}")
 
 
-def timing_log(skip=None, setup="1460.9713", hold="0.2287"):
+def timing_log(skip=None, setup="1460.9713", hold="0.2287", chop=CHOP):
     lines = ["[INFO ODB-0227] LEF file", f"worst slack max {setup}", f"worst slack min {hold}",
-             "stages = 56", "register = q$_DFF_PN0_/Q"]
+             "stages = 56", "register = q$_DFF_PN0_/Q", "chop register = _210_/Q"]
+    for edge, arrival in zip(("rise", "fall"), chop):
+        if ("chop", edge) != skip:
+            lines.append(f"chop {edge} = {arrival}")
     for tap in flow.TAPS:
         for edge, scale in (("rise", 1.0), ("fall", 0.98)):
             if (tap, edge) != skip:
@@ -30,8 +37,27 @@ def test_timing_and_slots_are_read():
     assert lengths["strobe_delay"] == pytest.approx(10 * CELL * 0.98, abs=1e-5)
 
 
+def test_chop_edge_within_the_first_reset_slot():
+    found = flow.parse_timing(timing_log())
+    assert found["chop"] == pytest.approx({"rise": CHOP_RISE, "fall": CHOP_FALL})
+    margins = flow.chop_margins(found["taps"], found["chop"])
+    assert margins["chop_after_reset_start"] == pytest.approx(20 * CELL + 0.25, abs=1e-5)
+    assert margins["chop_before_reset_end"] == pytest.approx(20 * CELL - 0.3, abs=1e-5)
+
+
+def test_chop_edge_ahead_of_its_tap_fails():
+    # an unpropagated chop clock leaves only the register's own delay
+    found = flow.parse_timing(timing_log(chop=("0.3", "0.25")))
+    with pytest.raises(BenchError, match="before tap 28"):
+        flow.chop_margins(found["taps"], found["chop"])
+
+
 @pytest.mark.parametrize("log", [
     timing_log(skip=(48, "fall")),
+    timing_log(skip=(28, "rise")),
+    timing_log(skip=("chop", "fall")),
+    timing_log(chop=("0.3", "nan")),
+    timing_log() + f"chop rise = {CHOP_RISE}\n",
     timing_log(setup="INF"),
     timing_log(hold="nan"),
     timing_log().replace("stages = 56\n", ""),
