@@ -93,6 +93,7 @@ module phasegen_reset_tb;
     instants++;
     for (int mode = 0; mode < 2; mode++)
       for (int k = 0; k < Outputs; k++) begin
+        // Icarus's $isunknown takes any function result for unknown, so the level is copied first
         logic level = pin(mode, k);
         if ($isunknown(level)) begin
           if (!unknown[mode][k])
