@@ -60,6 +60,53 @@ xnets vdd 0 sumps sumns outps outns vcms vcms vrefps vrefns vcms vcmis
 .ic v(xnets.f1ip)=0.5 v(xnets.f1op)={vdd/2+y_start/2}
 .ic v(xnets.f1in)=0.5 v(xnets.f1on)={vdd/2-y_start/2}
 
+*** copy x: copy s with the chopper in its crossed state
+
+* references through their source impedance
+vcm_srcx vcm_srcx 0 {vdd/2}
+rcmx vcm_srcx vcmx 500
+vcmi_srcx vcmi_srcx 0 0.5
+rcmix vcmi_srcx vcmix 500
+vrefp_srcx vrefp_srcx 0 {vdd/2+0.2}
+rrefpx vrefp_srcx vrefpx 500
+vrefn_srcx vrefn_srcx 0 {vdd/2-0.2}
+rrefnx vrefn_srcx vrefnx 500
+irefx vdd ibiasx 1u
+xbiasx vdd 0 ibiasx vbpx vbpcx vbncx vbnx bias
+
+* phases with 2 ns edges through 1 kOhm into the drivers the modulator uses
+* The reset phase also forms the adder sum, which in R1 takes the same slot.
+vph2x ph2_srcx 0 pulse({vdd} 0 {t0} 2n 2n 1 2)
+vph2dx ph2d_srcx 0 pulse({vdd} 0 {t0+2n} 2n 2n 1 2)
+vphrx phr_srcx 0 pulse({vdd} 0 {t0+20n} 2n 2n 1 2)
+vph1x ph1_srcx 0 pulse(0 {vdd} {t0+24n} 2n 2n {p1_short} 1)
+vph1dx ph1d_srcx 0 pulse(0 {vdd} {t0+26n} 2n 2n {p1_short} 1)
+rs_ph1x ph1_srcx ph1_inx 1k
+xdrv_ph1x vdd 0 ph1_inx ph1x ph1bx driver wn=2 wp=5
+rs_ph1dx ph1d_srcx ph1d_inx 1k
+xdrv_ph1dx vdd 0 ph1d_inx ph1dx ph1dbx driver wn=2 wp=5
+rs_ph2x ph2_srcx ph2_inx 1k
+xdrv_ph2x vdd 0 ph2_inx ph2x ph2bx driver wn=2 wp=5
+rs_ph2dx ph2d_srcx ph2d_inx 1k
+xdrv_ph2dx vdd 0 ph2d_inx ph2dx ph2dbx driver wn=2 wp=5
+rs_phrx phr_srcx phr_inx 1k
+xdrv_phrx vdd 0 phr_inx phrx phrbx driver wn=2 wp=5
+
+xotax vdd 0 sumnx sumpx outpx outnx cmfbx vcmx vbpx vbpcx vbncx vbnx ph1x ph1bx ph2x ph2bx vdd 0 ota
+
+* start-up fixture, released over the first 10 ns
+* It gives the operating point the CMFB's steady state, which a floating cmfb node cannot
+* have, and the transient then runs on the switched capacitors alone.
+bfixx fixx 0 v=(v(outpx)+v(outnx))/2-v(vcmx)+v(vbnx)
+bfixix fixx cmfbx i=(v(fixx)-v(cmfbx))*1u*max(0,1-time/10n)
+
+* the modulator's network at zero input, Cs1 on vrefn in P1 and vrefp held off
+xnetx vdd 0 sumpx sumnx outpx outnx vcmx vcmx vrefpx vrefnx vcmx vcmix
++ ph1x ph1bx ph1dx ph1dbx ph2x ph2bx ph2dx ph2dbx phrx phrbx phrx phrbx 0 vdd ph1dx ph1dbx
++ addpx addnx sc_network
+.ic v(xnetx.f1ip)=0.5 v(xnetx.f1op)={vdd/2+y_start/2}
+.ic v(xnetx.f1in)=0.5 v(xnetx.f1on)={vdd/2-y_start/2}
+
 *** copy l: P1 ten times longer, the settled reference
 
 * references through their source impedance
@@ -114,9 +161,11 @@ xnetl vdd 0 sumpl sumnl outpl outnl vcml vcml vrefpl vrefnl vcml vcmil
 tran 0.5n 19.6u 0 2n
 let ys = v(outps)-v(outns)
 let yl = v(outpl)-v(outnl)
+let yx = v(outpx)-v(outnx)
 * 1 ns before each P1 ends, at t0 + 26 ns + p1_short and t0 + 26 ns + p1_long
 meas tran y_short find ys at=2.143u
 meas tran y_long find yl at=19.405u
+meas tran y_crossed find yx at=2.143u
 * Ci1 is two Cs1 units, so y1 gains exactly half the 0.4 V between the references.
 meas tran y_start_value find v(ystart) at=1u
 let y_ideal = y_start_value + 0.5*0.4
@@ -124,5 +173,8 @@ let error_pct = 100*abs(y_short-y_long)/0.2
 let static_error_pct = 100*(y_long-y_ideal)/0.2
 echo "error_pct = $&error_pct"
 echo "static_error_pct = $&static_error_pct"
+* The crossed chopper must leave the integrator's polarity and step as they are.
+let chop_step_error_pct = 100*abs(y_crossed-y_short)/0.2
+echo "chop_step_error_pct = $&chop_step_error_pct"
 .endc
 .end

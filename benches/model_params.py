@@ -10,7 +10,7 @@ import numpy as np
 from model.modulator import Parameters
 from rtl import delay_model
 
-from . import measure, swing, transient
+from . import measure, noise_groups, swing, transient
 
 ROOT = transient.ROOT
 DECKS = ROOT / "benches"
@@ -150,8 +150,10 @@ def ota_noise(conditions):
     frequency = table["frequency"]
     density = (table["output_noise"] / table["gain"]) ** 2
     white, flicker = fit_noise(frequency, density)
+    groups = noise_groups.roles(conditions.netlist.read_text())
+    shares = noise_groups.shares(noise_groups.read_raw(conditions.folder / "noise_devices.raw"), groups)
     return {"ota_thermal_v2_hz": white, "ota_flicker_v2": flicker,
-            "ota_noise_1khz_v_rthz": float(np.sqrt(np.interp(1e3, frequency, density)))}
+            "ota_noise_1khz_v_rthz": float(np.sqrt(np.interp(1e3, frequency, density))), "shares": shares}
 
 
 def phase_figures(conditions, reset):
@@ -218,5 +220,6 @@ def simulate(conditions):
         "swing_v": swing_limit,
     })
     extra = {"reset_slot_ns": reset * 1e9, "ota_noise_1khz_nv": noise["ota_noise_1khz_v_rthz"] * 1e9,
-             "loop_ugf_mhz": loop["loop_ugf_hz"] * 1e-6, "loop_ugf_p2_mhz": loop["loop_ugf_p2_hz"] * 1e-6}
+             "loop_ugf_mhz": loop["loop_ugf_hz"] * 1e-6, "loop_ugf_p2_mhz": loop["loop_ugf_p2_hz"] * 1e-6,
+             **noise["shares"]}
     return parameters, extra

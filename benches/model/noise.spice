@@ -52,9 +52,12 @@ let fixture_error_mv = abs(v(xfix.drop_cm_mv)) + abs(v(xfix.drop_p_mv)) + abs(v(
 print cm_error_mv fixture_error_mv
 if abs(cm_error_mv) < cm_gate_mv & fixture_error_mv < fixture_gate_mv
   * The default sparse solver, because KLU breaks .noise.
-  noise v(outp,outn) vtest dec 10 1 1meg
+  * One summary point, so the noise plot keeps each device's own densities.
+  noise v(outp,outn) vtest dec 10 1 1meg 1
   setplot noise1
   set noise_plot = $curplot
+  set filetype=ascii
+  write noise_devices.raw
   ac dec 10 1 1meg
   let gain = mag(v(outp,outn)/v(inp,inn))
   let output_noise = {$noise_plot}.onoise_spectrum
