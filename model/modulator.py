@@ -173,12 +173,34 @@ def flicker(cycles, coefficient, generator, rate=CYCLE_RATE):
     return np.fft.irfft(np.fft.rfft(white) * shape, cycles)
 
 
-def noise_sequences(parameters, cycles, seed, terms=ALL):
+def alternating(cycles, first=0):
+    """Chop states 0, 1, 0, ... (or 1, 0, 1, ... from first = 1), one a cycle, as the phase generator toggles them."""
+    if first not in (0, 1) or isinstance(first, bool):
+        raise ValueError(f"the first chop state is {first!r}, not 0 or 1")
+    if cycles < 0:
+        raise ValueError(f"{cycles} cycles")
+    return (np.arange(cycles) + first) % 2
+
+
+def chop_signs(chop, cycles):
+    """+1 for each cycle in chop state 0 and -1 for state 1, or None for the unchopped modulator."""
+    if chop is None:
+        return None
+    states = np.asarray(chop)
+    if states.ndim != 1 or len(states) != cycles:
+        raise ValueError(f"chop holds {states.size} states in shape {states.shape}, for {cycles} cycles")
+    if states.dtype.kind not in "biuf" or not np.all((states == 0) | (states == 1)):
+        raise ValueError("a chop state is not 0 or 1")
+    return 1.0 - 2.0 * states.astype(float)
+
+
+def noise_sequences(parameters, cycles, seed, terms=ALL, signs=None):
     """The errors added in each cycle: e1 at integrator 1, e2 at integrator 2, and the comparator's.
 
     e1 and e2 are referred to each integrator's input, the comparator's to the loop (the sum
     node's volts times c_sum / ca0). Every term draws from its own stream of the seed, so a
-    term's sequence does not depend on which others are on.
+    term's sequence does not depend on which others are on. signs, from chop_signs(), multiply
+    the OTA's offset and flicker noise in each cycle, because the chopper turns the OTA around.
     """
     p = parameters
     terms = check_terms(terms)
@@ -201,6 +223,8 @@ def noise_sequences(parameters, cycles, seed, terms=ALL):
     if "ota_flicker" in terms:
         # one OTA, and its flicker noise barely moves between the two phases of a cycle
         sequence = flicker(cycles, p.ota_flicker_v2, generators["ota_flicker"])
+        if signs is not None:
+            sequence = signs * sequence
         e1 += gain1 * sequence
         e2 += gain2 * sequence
     if "ktc_cs2" in terms:
@@ -212,25 +236,45 @@ def noise_sequences(parameters, cycles, seed, terms=ALL):
     # the negative sum node, so it leaves vx = -offset and takes (1 + cp/cs) offset from the input.
     # The comparator decides high above its own offset.
     if "offsets" in terms:
-        e1 -= gain1 * p.ota_offset_v
-        e2 -= gain2 * p.ota_offset_v
+        offset = p.ota_offset_v if signs is None else signs * p.ota_offset_v
+        e1 -= gain1 * offset
+        e2 -= gain2 * offset
         comparator -= adder_gain * p.comparator_offset_v
     return e1, e2, comparator
 
 
-def run(u, parameters, seed, terms=ALL, y1_start=0.0, y2_start=0.0):
+def run(u, parameters, seed, terms=ALL, y1_start=0.0, y2_start=0.0, chop=None):
     """Bits v[n] and the integrator outputs at the end of P1 and P2 of each cycle, for inputs u[n].
+
+    chop is None for the unchopped modulator, or the chop state (0 or 1) of each cycle. The chop
+    sign s[n] is +1 in state 0 and -1 in state 1 (always +1 unchopped), and the OTA's offset leaves
+    its input at vx[n] = -s[n] offset in both phases of cycle n, because P1 and P2 follow one R1.
 
     Decision in R1, from the outputs of the previous cycle:
         v[n] = sign(u[n] + a1 y1[n] + a2 y2[n] + (c_sum / ca0) (adder noise - comparator offset))
 
-    P1, charge conservation at the OTA input with Cp discharged by the reset and vx = -y / A - offset:
-        target1 = [(1 + 1/A) y1[n] + k1 (u[n] + e1[n] - v[n] FS)] / (1 + (1 + k1 + cp/ci1) / A)
-    then settling from residue_out * y2[n] over the phase, and clipping at the swing, give y1[n+1].
+    P1. During a phase the OTA input sits at x = -y / A + vx[n]. Ci1 keeps its charge from the
+    previous P1, Cp is discharged by the reset and Cs1 holds -Cs1 u[n], so the charge at the
+    OTA input is conserved as
+        Ci1 (x[n-1] - y1[n]) - Cs1 u[n] = Ci1 (x[n] - y1[n+1]) + Cs1 (x[n] - v[n] FS) + Cp x[n]
+    which gives
+        target1 = [(1 + 1/A) y1[n] + k1 (u[n] + e1[n] - v[n] FS) + vx[n] - vx[n-1]] / (1 + (1 + k1 + cp/ci1) / A)
+    with (1 + cp/cs1) vx[n] inside e1[n]. Settling from residue_out * y2[n] over the phase, and
+    clipping at the swing, give y1[n+1].
 
-    P2, the same with Cs2 sampling y1[n+1]:
-        target2 = [(1 + 1/A) y2[n] + k2 (y1[n+1] + e2[n])] / (1 + (1 + k2 + cp/ci2) / A)
-    settling from residue_out * y1[n+1] gives y2[n+1].
+    P2. Cs2 samples y1[n+1] against vcmi in P1 and meets the OTA input in P2 of the same cycle,
+    in the same chop state, so its charge carries no vx of another cycle:
+        Ci2 (x[n-1] - y2[n]) - Cs2 y1[n+1] = Ci2 (x[n] - y2[n+1]) + Cs2 x[n] + Cp x[n]
+        target2 = [(1 + 1/A) y2[n] + k2 (y1[n+1] + e2[n]) + vx[n] - vx[n-1]] / (1 + (1 + k2 + cp/ci2) / A)
+    with (1 + cp/cs2) vx[n] inside e2[n], and settling from residue_out * y1[n+1] gives y2[n+1].
+
+    Unchopped, vx[n] - vx[n-1] is zero and the offset is a DC input of -(1 + cp/cs1) offset.
+    Chopped, it toggles, and each output is its capacitor's charge state plus the vx of its
+    phase. The comparator then sees a1 vx[n-1] + a2 vx[n-1] on top of the charge states (about
+    10 offsets at fs/2), and the clipping acts on the output with vx in it. The cycle before the
+    first is taken in the other chop state, as toggling leaves it, and y1_start and y2_start are
+    its outputs. The flicker noise is left out of vx, because its few microvolts would move the
+    comparator by far less than the loop's own quantization does.
 
     What the reset leaves of the other integrator's output on the OTA input node, residue_in
     times that output, adds its charge on Cp to the integrator, so (cp/cs) residue_in y is
@@ -240,7 +284,8 @@ def run(u, parameters, seed, terms=ALL, y1_start=0.0, y2_start=0.0):
     terms = check_terms(terms)
     u = np.asarray(u, dtype=float)
     cycles = len(u)
-    e1, e2, comparator = noise_sequences(p, cycles, seed, terms)
+    signs = chop_signs(chop, cycles)
+    e1, e2, comparator = noise_sequences(p, cycles, seed, terms, signs)
 
     # loop coefficients
     k1, k2 = p.cs1_f / p.ci1_f, p.cs2_f / p.ci2_f
@@ -259,6 +304,12 @@ def run(u, parameters, seed, terms=ALL, y1_start=0.0, y2_start=0.0):
     tau1, tau2, slew, phase = p.tau1_s, p.tau2_s, p.slew_v_s, p.phase_s
     swing = p.swing_v if "clipping" in terms else math.inf
 
+    # vx[n] - vx[n-1] of the chopped offset
+    steps = None
+    if signs is not None and "offsets" in terms and cycles:
+        vx = -signs * p.ota_offset_v
+        steps = np.diff(vx, prepend=-vx[0]).tolist()
+
     bits, y1_out, y2_out = np.empty(cycles), np.empty(cycles), np.empty(cycles)
     inputs, e1, e2, comparator = u.tolist(), e1.tolist(), e2.tolist(), comparator.tolist()
     y1, y2 = float(y1_start), float(y2_start)
@@ -270,7 +321,10 @@ def run(u, parameters, seed, terms=ALL, y1_start=0.0, y2_start=0.0):
         error1 = e1[n]
         if residue:
             error1 += carry1 * y2
-        target = (hold * y1 + k1 * (sample + error1 - v * full_scale)) / denominator1
+        charge = hold * y1 + k1 * (sample + error1 - v * full_scale)
+        if steps is not None:
+            charge += steps[n]
+        target = charge / denominator1
         if settling:
             target = settle(target, residue_out * y2, tau1, slew, phase)
         y1 = min(max(target, -swing), swing)
@@ -279,7 +333,10 @@ def run(u, parameters, seed, terms=ALL, y1_start=0.0, y2_start=0.0):
         error2 = e2[n]
         if residue:
             error2 += carry2 * y1
-        target = (hold * y2 + k2 * (y1 + error2)) / denominator2
+        charge = hold * y2 + k2 * (y1 + error2)
+        if steps is not None:
+            charge += steps[n]
+        target = charge / denominator2
         if settling:
             target = settle(target, residue_out * y1, tau2, slew, phase)
         y2 = min(max(target, -swing), swing)
@@ -288,11 +345,13 @@ def run(u, parameters, seed, terms=ALL, y1_start=0.0, y2_start=0.0):
     return bits, y1_out, y2_out
 
 
-def inband_noise(parameters, band=BAND, fs=CYCLE_RATE):
+def inband_noise(parameters, band=BAND, fs=CYCLE_RATE, chop=False):
     """Expected input-referred power of each noise term in the band, V^2.
 
     The loop passes e1 with a gain of 1 in the band, e2 with z^-1 (1 - z^-1) / k1 and the
-    comparator's error with (1 - z^-1)^2, so only the terms of integrator 1 matter.
+    comparator's error with (1 - z^-1)^2, so only the terms of integrator 1 matter. With chop,
+    the OTA's flicker noise is multiplied by (-1)^n, which moves its coefficient / f to
+    coefficient / (fs/2 - f), and the band keeps only the tail of that.
     """
     p = parameters
     low, high = band
@@ -308,16 +367,32 @@ def inband_noise(parameters, band=BAND, fs=CYCLE_RATE):
             return psd_shape(f) * (2 - 2 * math.cos(2 * math.pi * f / fs)) ** order
         return integrate.quad(density, low, high, limit=200)[0]
 
+    if chop:
+        flicker_first = math.log((fs / 2 - low) / (fs / 2 - high))
+        flicker_second = shaped(lambda f: 1 / (fs / 2 - f), 1) / k1 ** 2
+    else:
+        flicker_first = math.log(high / low)
+        flicker_second = shaped(lambda f: 1 / f, 1) / k1 ** 2
     second = shaped(lambda f: 2 / fs, 1) / k1 ** 2
     adder = shaped(lambda f: 2 / fs, 2)
-    flicker_second = p.ota_flicker_v2 * shaped(lambda f: 1 / f, 1) / k1 ** 2
     thermal1 = p.ota_thermal_v2_hz / (4 * p.tau1_s)
     thermal2 = p.ota_thermal_v2_hz / (4 * p.tau2_s)
     return {
         "ktc_cs1": 4 * kt / p.cs1_f * white,
         "ktc_reset": 2 * kt * p.cp_f / p.cs1_f ** 2 * white,
         "ota_thermal": gain1 * thermal1 * white + gain2 * thermal2 * second,
-        "ota_flicker": gain1 * p.ota_flicker_v2 * math.log(high / low) + gain2 * flicker_second,
+        "ota_flicker": p.ota_flicker_v2 * (gain1 * flicker_first + gain2 * flicker_second),
         "ktc_cs2": 4 * kt / p.cs2_f * second,
         "ktc_adder": 2 * kt / p.c_sum_f * (p.c_sum_f / p.ca0_f) ** 2 * adder,
     }
+
+
+def input_offset(parameters, chop=False):
+    """DC input offset that the OTA's offset leaves, V: -(1 + cp/cs1) offset unchopped, none chopped.
+
+    Chopped, the offset's charge sums to zero over every pair of cycles. The charge that the
+    chopper and the network's own switches inject is not in the model.
+    """
+    if chop:
+        return 0.0
+    return -(1 + parameters.cp_f / parameters.cs1_f) * parameters.ota_offset_v

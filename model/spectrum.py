@@ -109,12 +109,14 @@ def _is_prime(number):
     return all(number % divisor for divisor in range(3, int(number ** 0.5) + 1, 2))
 
 
-def sndr_run(parameters, level_dbfs=-6.0, cycles=2 ** 16, seed=1, tone_hz=250.0, terms=modulator.ALL, start=START):
+def sndr_run(parameters, level_dbfs=-6.0, cycles=2 ** 16, seed=1, tone_hz=250.0, terms=modulator.ALL, start=START,
+             chop=False):
     """Run the model on a coherent sine at level_dbfs (0 dBFS is an amplitude of full_scale_v) and measure it.
 
     The first start cycles are dropped, a multiple of the decimation that covers the loop's and
-    the decimator's start-up. sndr_db and noise_uv come from the decimated record, and the
-    bitstream's measurement is kept for its spectrum up to fs/2:
+    the decimator's start-up. With chop, the modulator runs chopped from state 0 in its first
+    cycle. sndr_db and noise_uv come from the decimated record, and the bitstream's measurement
+    is kept for its spectrum up to fs/2:
 
         {"sndr_db", "noise_uv", "spectrum": bitstream spectrum, "bitstream": Measurement,
          "decimated": Measurement, "bits": the bits after start-up}
@@ -124,7 +126,8 @@ def sndr_run(parameters, level_dbfs=-6.0, cycles=2 ** 16, seed=1, tone_hz=250.0,
     frequency = coherent_tone(tone_hz, cycles)
     amplitude = parameters.full_scale_v * 10 ** (level_dbfs / 20)
     time = np.arange(start + cycles) / RATE
-    bits, _, _ = modulator.run(amplitude * np.sin(2 * np.pi * frequency * time), parameters, seed, terms)
+    states = modulator.alternating(start + cycles) if chop else None
+    bits, _, _ = modulator.run(amplitude * np.sin(2 * np.pi * frequency * time), parameters, seed, terms, chop=states)
 
     bitstream = sndr(bits[start:], parameters.full_scale_v)
     decimated = sndr_decimated(decimate.sinc3(bits)[start // decimate.DECIMATION:], parameters.full_scale_v)
