@@ -111,3 +111,32 @@ def average(time, values, start, stop):
     points = np.concatenate([[start], time[inside], [stop]])
     levels = np.interp(points, time, values)
     return float(np.sum((levels[1:] + levels[:-1]) / 2 * np.diff(points)) / (stop - start))
+
+
+def incremental_input(bits, y1, k1, full_scale):
+    """DC input of the modulator over an even number N of counted cycles, read as an incremental converter.
+
+    bits holds the N counted decisions (+-1) and y1 the first integrator's output before the first
+    counted step and after each step, N + 1 values. Summed over the cycles, y1[n+1] = y1[n] +
+    k1 (u - FS v[n]) gives
+
+        u = FS mean(v) + (y1[N] - y1[0]) / (k1 N)
+
+    which resolves far below the FS / N of the mean alone. N must be even, so that a chopped
+    offset riding on y1 is in the same state at both ends.
+    """
+    bits, y1 = np.asarray(bits, dtype=float), np.asarray(y1, dtype=float)
+    if bits.ndim != 1 or y1.ndim != 1 or not len(bits):
+        raise MeasureError("need the counted bits and y1 as 1-D vectors")
+    if len(y1) != len(bits) + 1:
+        raise MeasureError(f"{len(bits)} bits need {len(bits) + 1} samples of y1, one before each step and one after the last, "
+                           f"and got {len(y1)}")
+    if len(bits) % 2:
+        raise MeasureError(f"{len(bits)} counted cycles, where an even number is needed")
+    if not (np.all(np.isfinite(bits)) and np.all(np.isfinite(y1))):
+        raise MeasureError("a bit or a y1 sample is not finite")
+    if not np.all(np.abs(bits) == 1):
+        raise MeasureError("a bit is neither +1 nor -1")
+    if not (np.isfinite(k1) and k1 > 0 and np.isfinite(full_scale) and full_scale > 0):
+        raise MeasureError(f"k1 = {k1} and full scale {full_scale} must be positive")
+    return float(full_scale * np.mean(bits) + (y1[-1] - y1[0]) / (k1 * len(bits)))

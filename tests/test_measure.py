@@ -1,7 +1,10 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
 from benches import measure
+from model import loop, modulator
 
 
 def test_crossings_of_a_sine_fall_on_its_zeros():
@@ -105,3 +108,56 @@ def test_average_of_a_pulse_train_on_uneven_points():
     assert measure.average(time, wave, 0.05e-6, 0.1e-6) == pytest.approx(1e-6, rel=1e-3)
     with pytest.raises(measure.MeasureError):
         measure.average(time, wave, 5e-6, 11e-6)
+
+
+START, COUNTED = 32, 192
+
+
+def ideal_counted(vin):
+    """Counted bits and y1 of the ideal loop at a DC input, y1 from just before the first counted step."""
+    bits, y1, _ = loop.run(np.full(START + COUNTED, vin))
+    return bits[START:], y1[START - 1:]
+
+
+@pytest.mark.parametrize("vin", [300e-6, -300e-6, 650e-6, -650e-6, -2.7e-3])
+def test_incremental_input_reads_back_a_small_dc_input(vin):
+    bits, y1 = ideal_counted(vin)
+    tolerance = 2e-6
+    assert measure.incremental_input(bits, y1, loop.K1, loop.FULL_SCALE) == pytest.approx(vin, abs=tolerance)
+
+    # the mean alone, a swapped correction, a doubled and a halved one all miss by more
+    mean = loop.FULL_SCALE * np.mean(bits)
+    correction = (y1[-1] - y1[0]) / (loop.K1 * COUNTED)
+    for wrong in (mean, mean - correction, mean + 2 * correction, mean + correction / 2):
+        assert abs(wrong - vin) > 10 * tolerance
+
+
+def test_incremental_input_of_the_chopped_model_has_no_offset():
+    # 10 mV of OTA offset rides on y1 with the chop state, which is the same at both ends of an
+    # even count, and unchopped it reads as -(1 + cp/cs1) offset
+    parameters = dataclasses.replace(modulator.nominal(), ota_offset_v=10e-3)
+    cycles, vin = START + COUNTED, 400e-6
+    k1 = parameters.cs1_f / parameters.ci1_f
+    for chop, expected in ((modulator.alternating(cycles, first=1), vin), (None, vin - 1.2 * 10e-3)):
+        bits, y1, _ = modulator.run(np.full(cycles, vin), parameters, seed=1, terms={"offsets"}, chop=chop)
+        assert measure.incremental_input(bits[START:], y1[START - 1:], k1, 0.4) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("change", [
+    {"bits": np.ones(191), "y1": np.zeros(192)},
+    {"y1": np.zeros(192)},
+    {"y1": np.zeros(194)},
+    {"bits": np.ones(0), "y1": np.zeros(1)},
+    {"y1": np.r_[np.zeros(192), np.nan]},
+    {"bits": np.r_[np.ones(191), np.inf]},
+    {"bits": np.r_[np.ones(191), 0.0]},
+    {"k1": 0.0},
+    {"k1": -0.5},
+    {"k1": np.nan},
+    {"full_scale": 0.0},
+], ids=["odd", "short_y1", "long_y1", "empty", "nan_y1", "infinite_bit", "zero_bit", "zero_k1", "negative_k1",
+        "nan_k1", "zero_full_scale"])
+def test_incremental_input_refuses_bad_input(change):
+    arguments = {"bits": np.ones(192), "y1": np.zeros(193), "k1": 0.5, "full_scale": 0.4, **change}
+    with pytest.raises(measure.MeasureError):
+        measure.incremental_input(**arguments)
