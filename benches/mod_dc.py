@@ -12,11 +12,11 @@ START = 32
 COUNTED = 192
 CONDITION_LIMIT = 100
 MODEL_SEED = 1
-PROBES = ["v(xmod.outp)", "v(xmod.outn)", "v(ph1)", "v(ph2)", "v(dout)", "v(dclk)"]
+PROBES = ["v(xmod.outp)", "v(xmod.outn)", "v(ph1)", "v(ph2)", "v(dout)", "v(dclk)", "v(chop)"]
 
 
 def integrator_samples(wave, vdd, cycles):
-    """y1 at the end of each P1, y2 at the end of each P2, and each bit, one a cycle from the first after reset."""
+    """y1 at the end of each P1, y2 at the end of each P2, each bit and each chop state, one a cycle from the first after reset."""
     time = wave["time"]
     output = wave["v(xmod.outp)"] - wave["v(xmod.outn)"]
     p1_ends = measure.crossings(time, wave["v(ph1)"], vdd / 2, rising=False)
@@ -30,7 +30,9 @@ def integrator_samples(wave, vdd, cycles):
     y2 = measure.sample(time, output, p2_ends[:cycles] - 2e-9)
     levels = measure.sample(time, wave["v(dout)"], strobes[:cycles] + transient.CLOCK_PERIOD / 2)
     bits = np.where(levels > vdd / 2, 1.0, -1.0)
-    return y1, y2, bits
+    chop = measure.sample(time, wave["v(chop)"], p1_ends[:cycles] - 2e-9)
+    states = np.where(chop > vdd / 2, 1, 0)
+    return y1, y2, bits, states
 
 
 def ideal_reference(vin, y1, y2):
@@ -42,10 +44,20 @@ def ideal_reference(vin, y1, y2):
     return loop.run(np.full(COUNTED, vin), y1_start=y1[START - 1], y2_start=y2[START - 1])
 
 
-def model_reference(vin, y1, y2, parameters):
-    """The loop model at this corner's parameters over the counted cycles, from the circuit's own state."""
+def model_reference(vin, y1, y2, parameters, chop=None):
+    """The loop model at this corner's parameters over the counted cycles, from the circuit's own state.
+
+    chop holds the circuit's chop state in each counted cycle, or None when it runs unchopped.
+    """
     return modulator.run(np.full(COUNTED, vin), parameters, seed=MODEL_SEED,
-                         y1_start=y1[START - 1], y2_start=y2[START - 1])
+                         y1_start=y1[START - 1], y2_start=y2[START - 1], chop=chop)
+
+
+def input_offset(vin, y1, bits, k1):
+    """The incremental estimate of the input over the counted cycles, less the input itself, in volts."""
+    counted = measure.incremental_input(bits[START:START + COUNTED], y1[START - 1:START + COUNTED], k1,
+                                        transient.FULL_SCALE)
+    return counted - vin
 
 
 def step_regression(y1, y2, bits):
@@ -79,6 +91,7 @@ def rms_ratios(vin, y1, y2):
 def main():
     conditions = transient.Conditions.from_environment()
     vin = transient.input_volts()
+    chopped = transient.chop_mode()
     parameters, _ = model_params.simulate(conditions)
     limit = parameters.swing_v
 
@@ -87,19 +100,21 @@ def main():
     stop = release + (cycles + 1.5) * transient.CYCLE
     sources = "\n".join([transient.references(), transient.clock(release), transient.dc_input(vin)])
     output = conditions.folder / "mod_dc.data"
-    text = transient.deck(conditions, "Modulator at a DC input", sources, stop, PROBES, output)
+    text = transient.deck(conditions, "Modulator at a DC input", sources, stop, PROBES, output, chopped=chopped)
     transient.simulate(conditions, "mod_dc", text)
     wave = transient.read_table(output, PROBES)
     wave = {name: values[wave["time"] >= release] for name, values in wave.items()}
-    y1, y2, bits = integrator_samples(wave, conditions.vdd, cycles)
+    y1, y2, bits, states = integrator_samples(wave, conditions.vdd, cycles)
 
     counted = slice(START, cycles)
     ideal_bits, _, _ = ideal_reference(vin, y1, y2)
-    model_bits, _, _ = model_reference(vin, y1, y2, parameters)
+    model_bits, _, _ = model_reference(vin, y1, y2, parameters, states[counted] if chopped else None)
+    offset = input_offset(vin, y1, bits, parameters.cs1_f / parameters.ci1_f)
     y1_ratio, y2_ratio = rms_ratios(vin, y1, y2)
     largest = max(np.max(np.abs(y1[counted])), np.max(np.abs(y2[counted])))
     error = np.mean(bits[counted]) - vin / transient.FULL_SCALE
     figures = {
+        "chopped": int(chopped),
         "bit_mean": np.mean(bits[counted]),
         "error_fs": abs(error),
         "error_signed_fs": error,
@@ -114,6 +129,8 @@ def main():
         "ideal_bit_mean": np.mean(ideal_bits),
         "model_bit_mean": np.mean(model_bits),
         "model_error_fs": abs(np.mean(bits[counted]) - np.mean(model_bits)),
+        "offset_uv": offset * 1e6,
+        "offset_abs_uv": abs(offset) * 1e6,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

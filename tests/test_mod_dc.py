@@ -1,8 +1,11 @@
+import dataclasses
+import types
+
 import numpy as np
 import pytest
 
 from benches import measure, mod_dc, transient
-from model import loop
+from model import loop, modulator
 
 VDD = 1.8
 PERIOD = transient.CLOCK_PERIOD
@@ -15,10 +18,14 @@ def pulses(time, starts, stops):
     return np.interp(time, corners, levels)
 
 
-def waveform(y1, y2, bits):
-    """Phases, outputs and dout as the modulator gives them: y1 held late in each P1, y2 late in each P2."""
+def waveform(y1, y2, bits, states=None, step=0.5e-9):
+    """Phases, outputs, dout and chop as the modulator gives them: y1 held late in each P1, y2 late in each P2.
+
+    chop changes 10 ns into each cycle, inside R1.
+    """
     cycles = len(bits)
-    time = np.arange(0, cycles * 2 * PERIOD + PERIOD, 0.5e-9)
+    states = np.zeros(cycles) if states is None else np.asarray(states, dtype=float)
+    time = np.arange(0, cycles * 2 * PERIOD + PERIOD, step)
     p1_start = np.arange(cycles) * 2 * PERIOD + 26e-9
     p1_end = np.arange(cycles) * 2 * PERIOD + PERIOD
     p2_start, p2_end = p1_start + PERIOD, p1_end + PERIOD
@@ -30,19 +37,30 @@ def waveform(y1, y2, bits):
     output = np.interp(time, np.array(corners)[order], np.array(levels)[order])
     dout = np.interp(time, np.repeat(p1_end, 2) + np.tile([0.1e-9, 0.3e-9], cycles),
                      np.repeat(np.where(bits > 0, VDD, 0.0), 2))
+    chop_edges = np.arange(cycles) * 2 * PERIOD + 10e-9
+    chop = np.interp(time, np.repeat(chop_edges, 2) + np.tile([0.0, 0.2e-9], cycles),
+                     np.r_[0.0, np.repeat(states * VDD, 2)[:-1]])
     return {"time": time, "v(xmod.outp)": VDD / 2 + output / 2, "v(xmod.outn)": VDD / 2 - output / 2,
             "v(ph1)": pulses(time, p1_start, p1_end), "v(ph2)": pulses(time, p2_start, p2_end),
-            "v(dclk)": pulses(time, p1_end, p2_end), "v(dout)": dout}
+            "v(dclk)": pulses(time, p1_end, p2_end), "v(dout)": dout, "v(chop)": chop}
 
 
 def test_integrator_samples_take_each_integrator_at_the_end_of_its_phase():
     y1 = np.array([0.11, -0.23, 0.31, 0.05])
     y2 = np.array([-0.02, 0.07, -0.13, 0.17])
     bits = np.array([1.0, -1.0, -1.0, 1.0])
-    got_y1, got_y2, got_bits = mod_dc.integrator_samples(waveform(y1, y2, bits), VDD, 4)
+    got_y1, got_y2, got_bits, got_states = mod_dc.integrator_samples(waveform(y1, y2, bits, [1, 0, 0, 1]), VDD, 4)
     assert got_y1 == pytest.approx(y1, abs=1e-9)
     assert got_y2 == pytest.approx(y2, abs=1e-9)
     assert list(got_bits) == list(bits)
+    assert list(got_states) == [1, 0, 0, 1]
+
+
+def test_chop_state_is_the_one_of_its_own_cycle():
+    # chop toggles in R1, just before the P1 whose end samples it
+    states = modulator.alternating(6, first=1)
+    *_, got_states = mod_dc.integrator_samples(waveform(np.zeros(6), np.zeros(6), np.ones(6), states), VDD, 6)
+    assert list(got_states) == list(states)
 
 
 def test_integrator_samples_refuse_a_short_run():
@@ -141,3 +159,99 @@ def test_step_regression_refuses_a_short_run():
     y1, y2, bits = stepped()
     with pytest.raises(transient.BenchError):
         mod_dc.step_regression(y1[:-1], y2[:-1], bits[:-1])
+
+
+def quiet(**change):
+    """Nominal parameters with the noise terms negligible, so that two runs of the model decide alike."""
+    return dataclasses.replace(modulator.nominal(), temperature_k=1e-6, ota_thermal_v2_hz=0.0, ota_flicker_v2=0.0,
+                               **change)
+
+
+def test_model_reference_follows_the_circuit_chop_states():
+    # the model itself with 10 mV of offset stands in for the chopped circuit, started in state 1 after reset
+    parameters = quiet(ota_offset_v=10e-3)
+    cycles, vin = mod_dc.START + mod_dc.COUNTED, 0.2
+    states = modulator.alternating(cycles, first=1)
+    bits, y1, y2 = modulator.run(np.full(cycles, vin), parameters, seed=3, chop=states)
+    counted = slice(mod_dc.START, cycles)
+
+    model_bits, model_y1, model_y2 = mod_dc.model_reference(vin, y1, y2, parameters, states[counted])
+    assert np.array_equal(model_bits, bits[counted])
+    assert model_y1 == pytest.approx(y1[counted], abs=1e-5)
+    assert model_y2 == pytest.approx(y2[counted], abs=1e-5)
+
+    # states one cycle late, or none, put the offset on the wrong side
+    for wrong in (states[mod_dc.START - 1:cycles - 1], None):
+        _, wrong_y1, _ = mod_dc.model_reference(vin, y1, y2, parameters, wrong)
+        assert np.max(np.abs(wrong_y1 - y1[counted])) > 0.01
+
+
+def test_model_reference_refuses_states_of_another_length():
+    y1 = y2 = np.zeros(mod_dc.START + mod_dc.COUNTED)
+    with pytest.raises(ValueError):
+        mod_dc.model_reference(0.0, y1, y2, quiet(), modulator.alternating(mod_dc.COUNTED + 1))
+
+
+@pytest.mark.parametrize("vin", [-0.2, 300e-6, 0.0, 0.2])
+@pytest.mark.parametrize("offset", [0.0, 2.7e-3, -1.1e-3])
+def test_input_offset_of_a_loop_with_a_planted_offset(vin, offset):
+    # the circuit converts vin + offset, so the estimate less vin is the offset, to within far less than 1 uV
+    bits, y1, _ = loop.run(np.full(mod_dc.START + mod_dc.COUNTED, vin + offset))
+    assert mod_dc.input_offset(vin, y1, bits, loop.K1) == pytest.approx(offset, abs=1e-9)
+
+
+def test_input_offset_of_the_chopped_model():
+    # 10 mV of OTA offset is gone chopped and reads -(1 + cp/cs1) 10 mV unchopped
+    parameters = quiet(ota_offset_v=10e-3)
+    cycles, vin = mod_dc.START + mod_dc.COUNTED, 0.0
+    k1 = parameters.cs1_f / parameters.ci1_f
+    found = {}
+    for chop in (modulator.alternating(cycles, first=1), None):
+        bits, y1, _ = modulator.run(np.full(cycles, vin), parameters, seed=3, terms={"offsets"}, chop=chop)
+        found[chop is None] = mod_dc.input_offset(vin, y1, bits, k1)
+    assert found[False] == pytest.approx(0.0, abs=1e-12)
+    assert found[True] == pytest.approx(-12e-3, abs=1e-12)
+
+
+def test_input_offset_refuses_a_short_run():
+    bits, y1, _ = loop.run(np.full(mod_dc.START + mod_dc.COUNTED - 1, 0.0))
+    with pytest.raises(measure.MeasureError):
+        mod_dc.input_offset(0.0, y1, bits, loop.K1)
+
+
+def test_counted_cycles_are_even():
+    assert mod_dc.COUNTED % 2 == 0
+
+
+@pytest.mark.parametrize("mode", ["1", "0"])
+def test_main_runs_in_the_chop_mode_and_prints_the_offset(mode, monkeypatch, tmp_path, capsys):
+    # the model with 2 mV of offset stands in for the transistor run at 0 V, its finite gain
+    # raised so that the offset alone moves the estimate
+    chopped = mode == "1"
+    parameters = quiet(ota_offset_v=2e-3, ota_gain=1e9)
+    cycles = mod_dc.START + mod_dc.COUNTED
+    states = modulator.alternating(cycles, first=1) if chopped else np.zeros(cycles, dtype=int)
+    bits, y1, y2 = modulator.run(np.zeros(cycles), parameters, seed=3, chop=states if chopped else None)
+    wave = waveform(y1, y2, bits, states, step=1e-9)
+    release = transient.CLOCK_DELAY + 2 * transient.CLOCK_PERIOD + 100e-9
+    wave["time"] = wave["time"] + release
+    decks = []
+
+    monkeypatch.setenv("SIGNOFF_VIN", "0")
+    monkeypatch.setenv("SIGNOFF_CHOP", mode)
+    monkeypatch.setattr(transient.Conditions, "from_environment",
+                        classmethod(lambda cls: types.SimpleNamespace(corner="tt", vdd=VDD, folder=tmp_path)))
+    monkeypatch.setattr(mod_dc.model_params, "simulate", lambda conditions: (parameters, {}))
+    monkeypatch.setattr(transient, "deck", lambda *arguments, **options: decks.append((arguments, options)) or "deck")
+    monkeypatch.setattr(transient, "simulate", lambda *arguments: "")
+    monkeypatch.setattr(transient, "read_table", lambda path, names: {name: wave[name] for name in ["time", *names]})
+    mod_dc.main()
+
+    assert decks[0][1]["chopped"] is chopped and "v(chop)" in decks[0][0][4]
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    figures = {name: float(value) for name, value in printed.items()}
+    assert figures["chopped"] == float(chopped)
+    assert figures["model_error_fs"] == 0.0
+    expected = 0.0 if chopped else -1.2 * 2e-3 * 1e6
+    assert figures["offset_uv"] == pytest.approx(expected, abs=0.5)
+    assert figures["offset_abs_uv"] == pytest.approx(abs(expected), abs=0.5)
