@@ -1,4 +1,4 @@
-"""Long model records at the corners: full spectra, SNDR against input level and the noise budget."""
+"""Long model records at the corners: spectra and SNDR against level of the chopped modulator, and the noise budget."""
 
 import argparse
 import json
@@ -58,7 +58,7 @@ def spectra(corners, output, cycles=SPECTRUM_CYCLES):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     rows = []
     for corner, parameters in corners:
-        result = spectrum.sndr_run(parameters, -6.0, cycles)
+        result = spectrum.sndr_run(parameters, -6.0, cycles, chop=True)
         measured = result["spectrum"]
         shown = slice(1, None)
         axes.semilogx(measured.frequencies[shown], 10 * np.log10(measured.power[shown] + 1e-30), linewidth=0.5,
@@ -69,10 +69,10 @@ def spectra(corners, output, cycles=SPECTRUM_CYCLES):
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("power per bin (dBV^2)")
     axes.set_ylim(-180, 0)
-    axes.set_title(f"Bitstream at -6 dBFS, {cycles} cycles, {spectrum.WINDOW} window")
+    axes.set_title(f"Chopped bitstream at -6 dBFS, {cycles} cycles, {spectrum.WINDOW} window")
     axes.legend(fontsize="small")
     save(figure, output / "spectra.png")
-    write_table(output / "spectra.md", f"Spectra at -6 dBFS, {cycles} cycles",
+    write_table(output / "spectra.md", f"Spectra of the chopped modulator at -6 dBFS, {cycles} cycles",
                 ["Corner", "SNDR (dB)", "Noise (uV rms)"], rows)
 
 
@@ -94,7 +94,7 @@ def sndr_vs_level(corners, output, cycles=LEVEL_CYCLES):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     rows = []
     for corner, parameters in corners:
-        sndr_db = [spectrum.sndr_run(parameters, level, cycles)["sndr_db"] for level in LEVELS_DBFS]
+        sndr_db = [spectrum.sndr_run(parameters, level, cycles, chop=True)["sndr_db"] for level in LEVELS_DBFS]
         peak = int(np.argmax(sndr_db))
         intercept, overload = overload_level(LEVELS_DBFS, sndr_db)
         axes.plot(LEVELS_DBFS, sndr_db, marker=".", label=corner)
@@ -104,11 +104,11 @@ def sndr_vs_level(corners, output, cycles=LEVEL_CYCLES):
 
     axes.set_xlabel("input level (dBFS)")
     axes.set_ylabel("SNDR (dB)")
-    axes.set_title(f"SNDR in the 1 kHz band, {cycles} cycles")
+    axes.set_title(f"SNDR of the chopped modulator in the 1 kHz band, {cycles} cycles")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize="small")
     save(figure, output / "sndr_vs_level.png")
-    write_table(output / "sndr_vs_level.md", f"SNDR against input level, {cycles} cycles",
+    write_table(output / "sndr_vs_level.md", f"SNDR of the chopped modulator against input level, {cycles} cycles",
                 ["Corner", "Peak SNDR (dB)", "Peak at (dBFS)", "Trend crosses 0 dB at (dBFS)",
                  f"Overload, {OVERLOAD_DROP_DB:.0f} dB under trend (dBFS)"], rows)
 
@@ -120,28 +120,37 @@ DESIGN_BUDGET = {"ktc_cs1": 1.40e-10, "ktc_reset": 0.16e-10, "ota_thermal": 0.80
 
 
 def budget(corners, output):
+    """Each noise term in the band and the input offset, unchopped and chopped, beside the design budget."""
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    width = 0.8 / (len(corners) + 1)
+    width = 0.8 / (2 * len(corners) + 1)
     positions = np.arange(len(modulator.NOISE_TERMS))
     design = [DESIGN_BUDGET[name] for name in modulator.NOISE_TERMS]
     axes.bar(positions, design, width, color="lightgray", edgecolor="black", label="design budget")
-    rows = [["design budget"] + [f"{value:.3g}" for value in design]
-            + [f"{sum(design):.3g}", f"{np.sqrt(sum(design)) * 1e6:.2f}"]]
-    for index, (corner, parameters) in enumerate(corners):
-        powers = modulator.inband_noise(parameters)
-        values = [powers[name] for name in modulator.NOISE_TERMS]
-        axes.bar(positions + (index + 1) * width, values, width, label=corner)
-        total = sum(values)
-        rows.append([corner] + [f"{value:.3g}" for value in values] + [f"{total:.3g}", f"{np.sqrt(total) * 1e6:.2f}"])
+    rows = [["design budget", ""] + [f"{value:.3g}" for value in design]
+            + [f"{sum(design):.3g}", f"{np.sqrt(sum(design)) * 1e6:.2f}", ""]]
 
-    axes.set_xticks(positions + width * len(corners) / 2, modulator.NOISE_TERMS, rotation=30)
+    bar = 1
+    for index, (corner, parameters) in enumerate(corners):
+        colour = f"C{index}"
+        for chop in (False, True):
+            powers = modulator.inband_noise(parameters, chop=chop)
+            values = [powers[name] for name in modulator.NOISE_TERMS]
+            axes.bar(positions + bar * width, values, width, color=colour, hatch="//" if chop else None,
+                     edgecolor="white" if chop else colour, label=f"{corner}, chopped" if chop else corner)
+            bar += 1
+            total = sum(values)
+            offset = modulator.input_offset(parameters, chop=chop)
+            rows.append([corner, "yes" if chop else "no"] + [f"{value:.3g}" for value in values]
+                        + [f"{total:.3g}", f"{np.sqrt(total) * 1e6:.2f}", f"{offset * 1e6:.1f}"])
+
+    axes.set_xticks(positions + width * len(corners), modulator.NOISE_TERMS, rotation=30)
     axes.set_yscale("log")
     axes.set_ylabel("in-band power (V^2)")
     axes.set_title("Noise terms in the 10 Hz to 1 kHz band, input-referred")
-    axes.legend(fontsize="small")
+    axes.legend(fontsize="x-small", loc="upper left", bbox_to_anchor=(1.01, 1.0))
     save(figure, output / "budget.png")
-    write_table(output / "budget.md", "Noise budget in the band, V^2, without quantization",
-                ["Corner", *modulator.NOISE_TERMS, "Total", "Total (uV rms)"], rows)
+    write_table(output / "budget.md", "Noise budget in the band, V^2, without quantization, unchopped and chopped",
+                ["Corner", "Chopped", *modulator.NOISE_TERMS, "Total", "Total (uV rms)", "Input offset (uV)"], rows)
 
 
 COMMANDS = {"spectra": spectra, "sndr-vs-level": sndr_vs_level, "budget": budget}

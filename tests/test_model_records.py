@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from model import modulator, records
+from model import modulator, records, spectrum
 
 
 def parameter_file(folder, **extra):
@@ -65,3 +65,40 @@ def test_overload_is_where_sndr_leaves_its_trend_by_6_db():
     # 6 dB under the trend is crossed between -10 (0 dB under) and -5 (6 dB under)
     assert overload == pytest.approx(-5)
     assert records.overload_level(levels, [20, 40, 60, 70, 75, 80])[1] is None
+
+
+def table_rows(path):
+    """The cells of each row of a generated table below its header."""
+    lines = [line for line in path.read_text().splitlines() if line.startswith("| ")]
+    return [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[1:]]
+
+
+def test_budget_shows_each_corner_unchopped_and_chopped(tmp_path):
+    # 3 mV of offset and 1e-10 of flicker noise, so that both are plainly in the band unchopped
+    path = parameter_file(tmp_path / "tt", ota_offset_v=3e-3, ota_flicker_v2=1e-10)
+    assert records.main(["budget", "--parameters", str(path), "--output-dir", str(tmp_path / "out")]) == 0
+    rows = {(row[0], row[1]): row for row in table_rows(tmp_path / "out" / "budget.md")}
+    assert set(rows) == {("design budget", ""), ("tt", "no"), ("tt", "yes")}
+
+    flicker = 2 + modulator.NOISE_TERMS.index("ota_flicker")
+    thermal = 2 + modulator.NOISE_TERMS.index("ota_thermal")
+    parameters = records.load(path)[1]
+    for chop in (False, True):
+        row = rows[("tt", "yes" if chop else "no")]
+        expected = modulator.inband_noise(parameters, chop=chop)["ota_flicker"]
+        assert float(row[flicker]) == pytest.approx(expected, rel=2e-3)
+    assert float(rows[("tt", "yes")][flicker]) < 0.01 * float(rows[("tt", "no")][flicker])
+    assert rows[("tt", "yes")][thermal] == rows[("tt", "no")][thermal]
+    assert float(rows[("tt", "no")][-1]) == pytest.approx(-1.2 * 3e3, abs=0.1)
+    assert float(rows[("tt", "yes")][-1]) == 0.0
+
+
+def test_spectra_run_chopped(tmp_path):
+    path = parameter_file(tmp_path / "tt", ota_offset_v=3e-3, ota_flicker_v2=1e-9)
+    assert records.main(["spectra", "--parameters", str(path), "--output-dir", str(tmp_path), "--cycles", "8192"]) == 0
+    [row] = table_rows(tmp_path / "spectra.md")
+    parameters = records.load(path)[1]
+    chopped = spectrum.sndr_run(parameters, -6.0, 8192, chop=True)["sndr_db"]
+    unchopped = spectrum.sndr_run(parameters, -6.0, 8192)["sndr_db"]
+    assert float(row[1]) == pytest.approx(chopped, abs=0.005)
+    assert chopped > unchopped + 3
