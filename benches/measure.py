@@ -129,8 +129,8 @@ def incremental_input(bits, y1, k1, full_scale):
     if bits.ndim != 1 or y1.ndim != 1 or not len(bits):
         raise MeasureError("need the counted bits and y1 as 1-D vectors")
     if len(y1) != len(bits) + 1:
-        raise MeasureError(f"{len(bits)} bits need {len(bits) + 1} samples of y1, one before each step and one after the last, "
-                           f"and got {len(y1)}")
+        raise MeasureError(f"{len(bits)} bits need {len(bits) + 1} samples of y1, one before the first step and one "
+                           f"after each, and got {len(y1)}")
     if len(bits) % 2:
         raise MeasureError(f"{len(bits)} counted cycles, where an even number is needed")
     if not (np.all(np.isfinite(bits)) and np.all(np.isfinite(y1))):

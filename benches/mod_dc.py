@@ -16,7 +16,10 @@ PROBES = ["v(xmod.outp)", "v(xmod.outn)", "v(ph1)", "v(ph2)", "v(dout)", "v(dclk
 
 
 def integrator_samples(wave, vdd, cycles):
-    """y1 at the end of each P1, y2 at the end of each P2, each bit and each chop state, one a cycle from the first after reset."""
+    """y1 at the end of each P1, y2 at the end of each P2, each bit and the chop state of each cycle from reset on.
+
+    chop is sampled with y1, since it changes only inside R1.
+    """
     time = wave["time"]
     output = wave["v(xmod.outp)"] - wave["v(xmod.outn)"]
     p1_ends = measure.crossings(time, wave["v(ph1)"], vdd / 2, rising=False)
