@@ -178,7 +178,7 @@ def alternating(cycles, first=0):
     if first not in (0, 1) or isinstance(first, bool):
         raise ValueError(f"the first chop state is {first!r}, not 0 or 1")
     if cycles < 0:
-        raise ValueError(f"{cycles} cycles")
+        raise ValueError(f"a negative number of cycles, {cycles}")
     return (np.arange(cycles) + first) % 2
 
 
@@ -233,7 +233,8 @@ def noise_sequences(parameters, cycles, seed, terms=ALL, signs=None):
         comparator += adder_gain * math.sqrt(2 * kt / p.c_sum_f) * generators["ktc_adder"].standard_normal(cycles)
 
     # The OTA's offset is the input v(inp) - v(inn) that balances its outputs, and its inp sits on
-    # the negative sum node, so it leaves vx = -offset and takes (1 + cp/cs) offset from the input.
+    # the negative sum node, so it leaves vx = -offset and takes (1 + cp/cs) offset from the input,
+    # each with the chop sign when chopped.
     # The comparator decides high above its own offset.
     if "offsets" in terms:
         offset = p.ota_offset_v if signs is None else signs * p.ota_offset_v
@@ -270,8 +271,9 @@ def run(u, parameters, seed, terms=ALL, y1_start=0.0, y2_start=0.0, chop=None):
 
     Unchopped, vx[n] - vx[n-1] is zero and the offset is a DC input of -(1 + cp/cs1) offset.
     Chopped, it toggles, and each output is its capacitor's charge state plus the vx of its
-    phase. The comparator then sees a1 vx[n-1] + a2 vx[n-1] on top of the charge states (about
-    10 offsets at fs/2), and the clipping acts on the output with vx in it. The cycle before the
+    phase. The comparator then sees a1 vx1 + a2 vx2 on top of the charge states, where vx1 = vx2 =
+    vx[n-1] of the previous cycle's P1 and P2 (about 10 offsets at fs/2), and the clipping acts on
+    the output with vx in it. The cycle before the
     first is taken in the other chop state, as toggling leaves it, and y1_start and y2_start are
     its outputs. The flicker noise is left out of vx, because its few microvolts would move the
     comparator by far less than the loop's own quantization does.

@@ -180,7 +180,7 @@ def test_model_reference_follows_the_circuit_chop_states():
     assert model_y1 == pytest.approx(y1[counted], abs=1e-5)
     assert model_y2 == pytest.approx(y2[counted], abs=1e-5)
 
-    # states one cycle late, or none, put the offset on the wrong side
+    # states one cycle late, or none at all, leave the reference far from the circuit
     for wrong in (states[mod_dc.START - 1:cycles - 1], None):
         _, wrong_y1, _ = mod_dc.model_reference(vin, y1, y2, parameters, wrong)
         assert np.max(np.abs(wrong_y1 - y1[counted])) > 0.01
@@ -206,11 +206,11 @@ def test_input_offset_of_the_chopped_model():
     cycles, vin = mod_dc.START + mod_dc.COUNTED, 0.0
     k1 = parameters.cs1_f / parameters.ci1_f
     found = {}
-    for chop in (modulator.alternating(cycles, first=1), None):
+    for mode, chop in (("chopped", modulator.alternating(cycles, first=1)), ("unchopped", None)):
         bits, y1, _ = modulator.run(np.full(cycles, vin), parameters, seed=3, terms={"offsets"}, chop=chop)
-        found[chop is None] = mod_dc.input_offset(vin, y1, bits, k1)
-    assert found[False] == pytest.approx(0.0, abs=1e-12)
-    assert found[True] == pytest.approx(-12e-3, abs=1e-12)
+        found[mode] = mod_dc.input_offset(vin, y1, bits, k1)
+    assert found["chopped"] == pytest.approx(0.0, abs=1e-12)
+    assert found["unchopped"] == pytest.approx(-12e-3, abs=1e-12)
 
 
 def test_input_offset_refuses_a_short_run():
