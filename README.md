@@ -78,7 +78,7 @@ The conversion and agreement figures are multiples of 1/192, the counted cycles 
 
 ### OTA layout
 
-layout/ota.py draws the OTA with its CMFB capacitors and switches in 82.9 by 60.2 um (4992 um2 in `signoff run signoff/ota.toml`), clean in Magic's full rules and KLayout's deck, with 82 devices and 16 ports matched by netgen and 514 fF of extracted wiring. The input pair is a common-centroid array of 2 by 4 units with dummy rows and its own well on tail, the tail and top sources share one interdigitated row, and the cascodes and sinks are interdigitated pairs. The picture is doc/ota_layout.png (`make layout-png`).
+layout/ota.py draws the OTA with its chopper and its CMFB capacitors and switches in 87.3 by 58.0 um (5065 um2 in `signoff run signoff/ota.toml` on 4fd29a3), clean in Magic's full rules and KLayout's deck, with 94 devices and 18 ports matched by netgen and 618 fF of extracted wiring. The input pair is a common-centroid array of 2 by 4 units with dummy rows and its own well on tail, and the four input chopper switches sit just below it. The tail and top sources share two interdigitated rows that face each other on vbp, the cascodes and sinks are interdigitated pairs, and the output chopper's transmission gates are placed beside the NMOS cascodes. The picture is doc/ota_layout.png (`make layout-png`).
 
 ![OTA layout](doc/ota_layout.png)
 
