@@ -8,7 +8,7 @@ from model import loop, modulator
 
 from . import measure, model_params, transient
 
-START = 32
+START = 48
 COUNTED = 192
 CONDITION_LIMIT = 100
 MODEL_SEED = 1

@@ -134,14 +134,14 @@ cb_n1_p4 c_n1_p4 vss 4f
 * wn=2 wp=4 on Cs1, which it samples from the input or a reference
 rc_n2_p4 level c_n2_p4_ref 500
 xs_n2_p4 vdd vss c_n2_p4 c_n2_p4_ref ens enbs tgate wn=2 wp=4
-xc_n2_p4 c_n2_p4 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc_n2_p4 c_n2_p4 vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 cb_n2_p4 c_n2_p4 vss 25f
 
 * wn=4 wp=8 on Ci1, which it joins to outp
 rc_n4_p8 level c_n4_p8_ref 500
 xs_n4_p8 vdd vss c_n4_p8 c_n4_p8_ref ens enbs tgate wn=4 wp=8
-xc_n4_p8a c_n4_p8 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-xc_n4_p8b c_n4_p8 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xc_n4_p8a c_n4_p8 vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xc_n4_p8b c_n4_p8 vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 cb_n4_p8 c_n4_p8 vss 50f
 
 * wn=4 wp=16 on Ca2, which it takes to vcm in the sum slot

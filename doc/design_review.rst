@@ -210,3 +210,74 @@ worked the cases below.
        the larger branch current alone took the DC gain at ff_hot from 67.5 to 61.1 dB; with
        L 2 it is 65.9 dB (``ota_ac`` at ff_hot, runs named in ``doc/failures.md``).
      - ``int1_settling`` and ``ota_dc_gain`` rows on the extracted OTA
+
+Review of the chopped first stage
+---------------------------------
+
+The plan for the chopper and the OTA's noise was read against the landed netlists, phase
+generator, model and datasheet, by reading and with small arithmetic on the loop equations,
+with no circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - If the chopper crossed only the integrators' own switches, the adder's sampling
+       switches on the OTA outputs would take -y1 and -y2 in every crossed cycle, so every
+       second decision sees the loop filter reversed. On the loop equations both integrators
+       then clip at the swing and the mean is 0 at -0.2, 0.1 and 0.2 V.
+     - high
+     - The chopper sits inside the OTA cell, four NMOS at its inputs and four transmission
+       gates at its outputs, so every switch of the network sees one polarity in both
+       states.
+     - ``mod_dc`` at -0.2, 0 and 0.2 V chopped at every corner (``conversion``,
+       ``model_agreement``, ``k1_steps``), and ``int1_chop_step`` on the extracted OTA
+   * - 20
+     - The plan's even state tied sump to the OTA's inp with straight outputs, which is
+       positive feedback through Ci1 against the landed polarity, and its odd state too.
+     - medium
+     - The even state is the landed connection (sumn to inp, sump to inn) and the odd state
+       crosses the inputs and the outputs.
+     - ``int1_chop_step`` (the integrator's step with the chopper crossed against straight),
+       ``k1_steps`` at +-0.2 V in the chopped mode, ``conversion_unchopped`` at 0 V with
+       chop_en low, and the planted fault ``ota_chopper_outputs_straight``
+   * - 21
+     - The noise plan started from the noise terms alone (4.8e-10 V^2 at tt). With
+       quantization, settling and the other effects the total is 5.3e-10, and chopping alone
+       gives about 77.3 dB at tt. The pair's gm/Id is a weak lever, because the sampled
+       noise goes as one plus the other devices' gm over the pair's, over C.
+     - medium
+     - The sinks and the PMOS sources run in strong inversion (gm/Id about 8 and 6) and Cs1
+       is 1.75 pF. The noise deck prints each device group's share of the OTA's white and
+       flicker noise.
+     - ``sndr_typical`` (stretch) and ``sndr_every_corner`` (76 dB) on the model with the
+       extracted OTA, with the noise terms and shares that ``model_sndr`` prints
+   * - 22
+     - The OTA's input sits at the chopped offset during each phase, so the integrator
+       outputs that Ca1 and Ca2 sample carry it and the comparator sees about 10 Vos at fs/2.
+       The model left it out.
+     - low
+     - The model's integrator state is the charge on Ci1 and Ci2, its outputs carry the
+       signed offset, the comparator sees a1 vx1 + a2 vx2 of the previous cycle and the
+       clipping includes it.
+     - ``sndr_mismatch`` at tt and ``sndr_mismatch_worst`` at ff_hot, and
+       ``test_chopped_offset_reaches_the_comparator_by_hand`` and
+       ``test_chopped_offset_is_clipped_with_the_output`` in ``tests/test_model_chop.py``
+   * - 23
+     - A logic check that chop never changes with chop_en low fails a generator that
+       correctly clears a crossed state after chop_en falls, and passes one that stays
+       crossed.
+     - low
+     - The chop register reads chop_en at its release in R1 and clears to zero when it is
+       low. The logic bench checks that chop changes only inside R1 and once a cycle, that it
+       is zero from the first release after chop_en falls and toggles again after it rises,
+       with chop_en dropped in both states at five points of the cycle, two of them in R1
+       around the release.
+     - ``logic_bench`` and ``logic_reset`` (both modes), and the RTL mutants of
+       ``tests/test_logic.py``

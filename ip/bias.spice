@@ -24,14 +24,15 @@ xpdc vbp vbpc vpmid vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6
 * 0.09 V above their saturation voltage.
 xpcd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* NMOS sink gate, one cascoded source unit into a sink-unit diode of twice the length
-* The diode has the sinks' current density at half their current, and the sinks track the PMOS
-* sources through vbp alone, which sets the output common mode. A stack of two sink units would
-* match on paper, but at the sinks' strong inversion its lower device sits deep in triode and
-* put the output common mode 7 mV low at ss_hot. The single long diode keeps it within 5 mV.
+* NMOS sink gate, one cascoded source unit into a diode of the sink's density at half its current
+* The sinks track the PMOS sources through vbp alone, which sets the output common mode. A stack
+* of two sink units would match on paper, but at the sinks' strong inversion its lower device
+* sits deep in triode and put the output common mode 7 mV low at ss_hot. The diode is one device
+* at twice the sinks' length, and W 1.46 rather than 1.5 makes up for its drain sitting 0.5 V
+* above theirs, which left the common mode 4 mV high.
 xns vnsmid vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnsc vbn vbpc vnsmid vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.46 l=20 ad=0.42 as=0.42 pd=3.5 ps=3.5
 
 * NMOS cascode gate, two source units in series into two long diodes in series, 0.25 uA
 * W/L 1/80 puts the OTA sinks 0.27 to 0.36 V above vss behind their cascodes, about 0.09 V

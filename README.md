@@ -91,6 +91,7 @@ The corner crossings that the specification's ranges allow (slow and cold at 1.9
 | vdd, vss | supply | 1.62 to 1.98 V |
 | clk | input | 512 kHz clock |
 | rst_n | input | reset, active low |
+| chop_en | input | static mode input, high for the chopped first stage (the default) and low for unchopped, read by the phase generator in each R1 |
 | vinp, vinn | input | input, ±0.4 V differential full scale around vcm |
 | vrefp, vrefn | input | references, vcm + 0.2 V and vcm - 0.2 V |
 | vcm | input | output common mode, vdd/2 |
@@ -98,6 +99,7 @@ The corner crossings that the specification's ranges allow (slow and cold at 1.9
 | ibias | input | 1 uA bias current into a diode-connected NMOS |
 | dout | output | bitstream, high for +1, one bit per 256 kHz cycle |
 | dclk | output | 256 kHz strobe, dout changes on its rising edge |
+| chop | phase generator to modulator | chop state, which toggles once per modulator cycle inside R1 while chop_en is high and is zero from the first R1 after chop_en falls. The modulator buffers it into chop and chopb for the OTA's chopper |
 
 ## Files
 

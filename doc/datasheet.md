@@ -9,11 +9,11 @@ One fully differential folded-cascode OTA serves both integrators. Integrator 1 
 ```
             vrefp/vrefn by v (P1)
                    |
- vin --+--> Cs1 1.25 pF (samples in P2) --+           +-- Cs2 0.25 pF (samples y1 in P1)
+ vin --+--> Cs1 1.75 pF (samples in P2) --+           +-- Cs2 0.25 pF (samples y1 in P1)
        |                                   v           v
        |                +--------------------------------------+
-       |                |  one OTA, shared                     |
-       |                |  P1: Cs1 into Ci1 2.5 pF, output y1  |---> y1, y2
+       |                |  one OTA, shared, chopped            |
+       |                |  P1: Cs1 into Ci1 3.5 pF, output y1  |---> y1, y2
        |                |  R:  inputs to vcmi, outputs to vcm  |
        |                |  P2: Cs2 into Ci2 1 pF, output y2    |
        |                +--------------------------------------+
@@ -31,12 +31,12 @@ The loop is y1[n+1] = y1[n] + k1 (u[n] - 0.4 V v[n]), y2[n+1] = y2[n] + k2 y1[n+
 
 | Block | Netlist | Contents |
 |---|---|---|
-| OTA | ip/ota.spice, drawn by layout/ota.py | folded cascode, LVT PMOS input pair, switched-capacitor common-mode feedback |
+| OTA | ip/ota.spice, drawn by layout/ota.py | folded cascode, LVT PMOS input pair, switched-capacitor common-mode feedback, chopper at its input and output terminals |
 | Comparator | ip/comparator.spice | StrongARM latch with an SR latch |
 | Bias | ip/bias.spice | low-voltage cascode mirror from the 1 uA bench current |
 | Switches and drivers | ip/tgate.spice, ip/driver.spice | CMOS transmission gates with bottom-plate sampling, inverter buffers |
 | Network | ip/sc_network.spice, ip/modulator.spice | cap_mim_m3_1 capacitors, reset, integrators and adder |
-| Phase generator | rtl/phasegen.sv | non-overlapping phases from chains of sky130_fd_sc_hd__dlygate4sd3_1 |
+| Phase generator | rtl/phasegen.sv | non-overlapping phases from chains of sky130_fd_sc_hd__dlygate4sd3_1, chop register |
 
 ## Ports
 
@@ -45,6 +45,7 @@ The loop is y1[n+1] = y1[n] + k1 (u[n] - 0.4 V v[n]), y2[n+1] = y2[n] + k2 y1[n+
 | vdd, vss | supply | 1.62 to 1.98 V |
 | clk | input | 512 kHz clock |
 | rst_n | input | reset, active low, held longer than the delay chain (about 65 ns at the slow corner) |
+| chop_en | input | static mode input, high for the chopped first stage (the default) and low for unchopped, read by the phase generator in each R1 |
 | vinp, vinn | input | input, ±0.4 V differential full scale around vcm |
 | vrefp, vrefn | input | references, vcm + 0.2 V and vcm - 0.2 V |
 | vcm | input | output common mode, vdd/2 |
@@ -52,6 +53,7 @@ The loop is y1[n+1] = y1[n] + k1 (u[n] - 0.4 V v[n]), y2[n+1] = y2[n] + k2 y1[n+
 | ibias | input | 1 uA bias current into a diode-connected NMOS |
 | dout | output | bitstream, high for +1, one bit per 256 kHz cycle |
 | dclk | output | 256 kHz strobe, dout changes on its rising edge |
+| chop | phase generator to modulator | chop state, which toggles once per modulator cycle inside R1 while chop_en is high and is zero from the first R1 after chop_en falls. The modulator buffers it into chop and chopb for the OTA's chopper |
 
 ## Operating conditions
 

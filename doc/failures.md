@@ -104,7 +104,7 @@ Once signoff/tokeel.toml had the OTA's layout key, the planted ota_standard_pair
 
 ## OTA thermal noise over its share of the budget
 
-The first model_sndr runs on the extracted OTA gave 74.9 to 76.9 dB over the corners (`signoff run signoff/tokeel.toml` on a34c53f), which meets the 72 dB row and misses the 78 dB stretch at tt (75.8 dB). The .noise fit gives a white floor of 97 nV/rtHz differential at tt (110 nV/rtHz at ss_hot), and sampled over the closed-loop noise bandwidth of 1/(4 tau1) with tau1 near 110 ns it puts 2.2e-10 V^2 in band, against the 0.8e-10 V^2 that the budget gave the OTA's thermal noise. The pair alone would give about 22 nV/rtHz by hand estimate, so the other devices add most of the floor. No fix is in yet, and the stretch row stays printed as missed.
+The first model_sndr runs on the extracted OTA gave 74.9 to 76.9 dB over the corners (`signoff run signoff/tokeel.toml` on a34c53f), which meets the 72 dB row and misses the 78 dB stretch at tt (75.8 dB). The .noise fit gives a white floor of 97 nV/rtHz differential at tt (110 nV/rtHz at ss_hot), and sampled over the closed-loop noise bandwidth of 1/(4 tau1) with tau1 near 110 ns it puts 2.2e-10 V^2 in band, against the 0.8e-10 V^2 that the budget gave the OTA's thermal noise. The pair alone would give about 22 nV/rtHz by hand estimate, so the other devices add most of the floor. The attempts that followed are the next entries.
 
 ## Reset slot longer than the phase deck at the slow corners
 
@@ -112,8 +112,40 @@ model_sndr failed at ss_cold and ss_hot on its first runs, because the reset slo
 
 ## Swing sweep falls off its branch under mismatch at ss_cold
 
-A `signoff sim ... model_sndr --corner ss_cold` that also ran five mismatch samples failed three of them, because the DC sweep of the swing bench jumped to a solution with the drive saturated and the output near zero (the input stopped rising with the output). The bench refuses such a sweep rather than read a swing from it. Mismatch samples run at tt only (sndr_mismatch), where all five pass, and `make records` runs model_sndr without samples. The sweep itself is not mended.
+A `signoff sim ... model_sndr --corner ss_cold` that also ran five mismatch samples failed three of them, because the DC sweep of the swing bench jumped to a solution with the drive saturated and the output near zero (the input stopped rising with the output). The bench refuses such a sweep rather than read a swing from it. With the resized OTA the same run failed samples 3 and 4 of five. The cause is the gain of 1e5 in the source that drives the input: with the OTA's own gain it gave the solver a loop gain near 1e8, and from one point to the next it could land on the drive's limit. A gain of 1e4 keeps both samples on their branch (every point rising) and moves the swing limit of sample 1 from 0.6765 to 0.6759 V. sndr_mismatch_worst now runs five samples at ff_hot as well.
 
 ## Phase generator flow traps
 
 OpenROAD's netlist reader stopped at link_design on the RTL's dont_touch = "true" attribute, because it expects a number, so the flow's synthesis hook rewrites it to 1 and adds keep. With dont_touch stripped in a scratch run, the floorplan removed all 56 delay cells (design-review finding 1). A 0.5 ns hold uncertainty made the flow insert five hold buffers, which were also dlygate4sd3_1, so the hold uncertainty is 0.05 ns and the flow bench counts the chain by instance name. A VCD of the RTL gave the chain no activity in OpenROAD's power report (0.27 uW in all), because signals map only to cell pins, so the power estimate simulates the routed netlist with the kit's cell models and checks that the chain toggles at 512 kHz within 10 %.
+
+## Noise attempt 1: sinks and sources in strong inversion, Cs1 of 1.5 pF
+
+The noise deck with each device's contribution put the sinks at about 70 % of the OTA's channel thermal noise at 100 kHz on the schematic, with the pair near 15 %. The sinks went from W/L 5/10 to 1.5/10 (gm/Id 14 to 8 at 1 uA), the PMOS source unit from W/L 6/4 to 2/8 in the OTA and the bias (gm/Id 12 to 6 at 0.5 uA), and Cs1 from 1.25 to 1.5 pF (Ci1 with it). On the schematic at tt the unchopped model gave an OTA sampled thermal noise of 11.73 uV rms in band (1.38e-10 V^2) and 13.49 uV (1.82e-10 V^2) at ff_hot, under the 1.5e-10 and 2.9e-10 V^2 that the chopped 78 dB needs, and 76.16 dB unchopped at tt (`signoff sim signoff/tokeel.toml model_sndr --schematic` at tt, ss_hot and ff_hot, before the chopper was in). Taking the flicker term out leaves an estimate near 78.3 dB at tt, too little margin for the extraction and the chopper's own noise, so the attempt was not kept as it was.
+
+## Noise attempt 2: Cs1 of 1.75 pF, and two levers not taken
+
+Three variants ran model_sndr on the schematic at tt, each with Cs1 at 1.75 pF. Cs1 alone gave an OTA thermal term of 11.12 uV and an unchopped SNDR of 76.83 dB. A pair of W/L 16/0.8 at the same area gave 10.72 uV and no gain in total (76.76 dB), because the pair's share does not depend on its gm and the shorter device adds flicker noise. Sinks of W/L 1/10 gave 10.15 uV (76.78 dB) but need the fold nodes another 0.1 V higher, which the swing at ss_hot cannot spare. Cs1 of 1.75 pF with the attempt 1 devices is the design. The chopped figures on the extracted OTA are in the README and the datasheet.
+
+## Strong-inversion sinks left in triode by the old cascode bias
+
+With the sinks at W/L 1.5/10, their saturation voltage rose to 0.22 V at tt while vbnc still held the fold nodes at 0.18 V, so the sinks ran in triode. The vbnc diode went from one W/L 0.5/20 device to two in series, which puts the fold nodes 0.27 to 0.36 V above vss over the corners, about 0.09 V above the sinks' saturation voltage. A single 0.42/40 device was tried first and has no model bin in SKY130.
+
+## Output common mode 7 mV low with the stacked sink replica
+
+The sinks' replica in the bias was two sink units in series at half the current, which matches a sink on paper. With the sinks in strong inversion the lower device of the stack sits deep in triode, and the output common mode came out 4.0 mV low at tt and 7.5 mV low at ss_hot (ota_ac, cm_error_mv), close to the 10 mV gate of the AC decks before any mismatch. The replica became one diode of the sink's width at twice its length, and an operating point at the four corners gave +4.2 to +4.6 mV. A single unit fed by two source units gave +2.9 to +3.6 mV but costs 0.5 uA, which the 12 uA stretch row cannot spare. With +4.3 mV of systematic error, mismatch sample 3 of the sign-off run (`signoff run signoff/tokeel.toml`, before the commit that made this fix) came out at 10.5 mV, past the 10 mV gate of the AC decks, so model_sndr and mod_offset printed nothing for it. The diode's drain sits 0.5 V above the sinks' drains, so at W 1.46 rather than 1.5 it sets vbn where the sinks need it, and the operating point gives -0.4 to +0.6 mV over the corners.
+
+## Chop clock before clock-tree synthesis
+
+The chop register is clocked by tap 28 of the delay chain. With its generated clock defined from the floorplan on, clock-tree synthesis built a tree on the tap's net and tried to disconnect the dont_touch delay cell that drives it, and the flow stopped. The generated clock is now defined after clock-tree synthesis, so the register is untimed before then, and the flow bench times the chop edge on the routed design.
+
+## Chop register without a reset edge in Icarus
+
+The logic bench's rst_n started low, so Icarus saw no falling edge and never cleared the register clocked by the chain tap, and chop stayed unknown. The testbench now starts rst_n unknown and asserts it at 1 ns.
+
+## One row of sources too long
+
+At W/L 2/8 the six tail and ten top-source units in one interdigitated row would have been about 155 um long, nearly twice the width of the rest of the OTA. The sources are now two facing rows that share the vbp gate bus, each cut once so that the odd top-source unit ends a diffusion. The tail's centroid sits 0.17 gate pitches off centre and each top source's 0.1.
+
+## Start-up at overload inside the counted window
+
+The chopped modulator with the resized OTA missed conversion_overload at ss_hot and 0.3 V (0.0208 FS against 0.02, `signoff run signoff/tokeel.toml` before the commit that made this fix), and the ideal loop driven from the circuit's own state gave the same bitstream mean. After reset at 0.3 V the second integrator runs into the swing limit (0.47 V at ss_hot, against 0.64 V before the noise resize), the comparator stays high and y1 walks down by k1 times 0.1 V a cycle for about 30 cycles, so at the 32nd cycle y1 still stood at -0.66 V and its recovery fell inside the counted cycles. mod_dc now runs 48 start cycles before its 192 counted ones.
