@@ -34,6 +34,8 @@ The loop is
 
 so NTF = (1 - z^-1)^2 and STF = 1. The phase generator (rtl/phasegen.sv) divides the clock into a reset slot R and an integration phase P in each period, with the gaps, the reset and the bottom-plate delays made by chains of kit delay cells. With the Liberty delays of tt_025C_1v80 the reset slot is 22.0 ns in period 1 and 22.4 ns in period 2, the gaps and bottom-plate delays 2.2 ns, which leaves about 1.92 us of settling in each phase (tests/test_phasegen_cosim.py, which also checks the slots at the other corners' libraries). In the transistor benches it runs through ngspice's d_cosim with Verilator, built once for each corner's Liberty delays.
 
+The first stage is chopped. Switches at the OTA's input and output terminals, inside the OTA cell, cross both pairs of connections in every second modulator cycle, so both integrators see the OTA's offset and flicker noise with the sign (-1)^n while the loop keeps its polarity, and the sinc3 decimator's null at fs/2 takes out what chopping moves there. The chop register of the phase generator changes state at a tap of the delay chain inside R1, while the OTA's nodes are held in reset, so the charge that the chopper injects is reset too. With chop_en low the chop state stays at zero and the modulator runs unchopped, as a second mode.
+
 ## Results
 
 Only SIGNOFF PASS is signed off. `signoff run signoff/tokeel.toml` ends with SIGNOFF PASS (40 of 40 rows, and the three planted faults caught), and signoff/ota.toml, the drawn OTA on its own, ends with SIGNOFF PASS too. signoff/pending, which CI prints, holds only the project's own listed test miss.

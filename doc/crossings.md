@@ -28,52 +28,51 @@ Every row holds at every crossing. The phase generator's figures come from cross
 
 | Figure | Limit | ss_cold_1v98 | ff_hot_1v62 | ff_cold_1v98 | ss_cold_rclow | ff_hot_rchigh |
 |---|---|---|---|---|---|---|
-| ota_ac.dc_gain_db | at least 60 | 67.20 | 64.57 | 65.01 | 66.21 | 64.57 |
-| ota_ac.tail_vsd_v | at least 0.15 | 0.836 | 0.892 | 1.004 | 0.478 | 0.892 |
-| ota_loop.phase_margin_deg | at least 55 | 89.0 | 87.4 | 87.2 | 89.0 | 88.2 |
-| ota_loop.phase_margin_p2_deg | at least 45 | 88.6 | 85.5 | 84.5 | 97.5 | 87.0 |
-| ota_loop.loop_ugf_hz | | 1.57 M | 1.43 M | 1.88 M | 1.88 M | 1.18 M |
-| ota_loop.loop_gain_db | | 56.3 | 54.0 | 54.5 | 55.0 | 54.6 |
-| ota_cmloop.phase_margin_deg | at least 45 | 97.2 | 131.7 | 105.4 | 98.5 | 117.1 |
-| int1_settle.error_pct | at most 0.1 | 0 | 0 | 0 | 0 | 0.00035 |
-| int1_settle.static_error_pct | | -0.196 | -0.296 | -0.256 | -0.231 | -0.293 |
+| ota_ac.dc_gain_db | at least 60 | 67.80 | 64.88 | 66.50 | 66.71 | 64.88 |
+| ota_ac.tail_vsd_v | at least 0.15 | 0.836 | 0.888 | 1.003 | 0.477 | 0.888 |
+| ota_loop.phase_margin_deg | at least 55 | 90.3 | 89.3 | 89.4 | 89.4 | 89.8 |
+| ota_loop.phase_margin_p2_deg | at least 45 | 89.8 | 87.7 | 87.3 | 96.2 | 88.7 |
+| ota_cmloop.phase_margin_deg | at least 45 | 97.2 | 119.9 | 102.1 | 98.4 | 110.8 |
+| int1_settle.error_pct | at most 0.1 | 0.00025 | 0.00105 | 0 | 0.00015 | 0.00455 |
 | comparator.decision_ns | at most 4.5 | 0.935 | 1.129 | 0.632 | 3.110 | 1.127 |
 | comparator.wrong_decisions | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | switches.tau_reset_out_ns | 2 (ff), 5 (ss) | 0.408 | 0.315 | 0.148 | 1.677 | 0.399 |
-| switches.tau_sample_max_ns | at most 50 | 5.80 | 4.00 | 2.73 | 18.70 | 5.17 |
+| switches.tau_sample_max_ns | at most 50 | 7.04 | 5.54 | 3.78 | 25.20 | 7.00 |
 | phasegen_slots.reset_slot_ns | at least 14 | 29.32 | 20.16 | 14.80 | 41.60 | 20.16 |
 | phasegen_slots.gap_ns | at least 1 | 2.932 | 2.016 | 1.480 | 4.160 | 2.016 |
 | phasegen_slots.gap_delayed_ns | at least 1 | 2.932 | 2.016 | 1.480 | 4.160 | 2.016 |
 | phasegen_slots.bottom_plate_ns | at least 1 | 2.932 | 2.016 | 1.480 | 4.160 | 2.016 |
-| phasegen_slots.strobe_ns | at least 9 | 19.06 | 13.21 | 9.906 | 27.04 | 13.21 |
+| phasegen_slots.strobe_ns | at least 9 | 19.058 | 13.208 | 9.906 | 27.040 | 13.208 |
+| phasegen_slots.chop_after_reset_start_ns | | 14.66 | 10.16 | 7.62 | 20.80 | 10.16 |
+| phasegen_slots.chop_before_reset_end_ns | | 14.66 | 10.16 | 7.62 | 20.80 | 10.16 |
 
 The sampling row is new in this configuration. Sign-off judges it at ss_cold alone, and here it is judged at every crossing because the 50 ns limit follows from the sampling phase and holds at any corner.
 
-The closest rows are the slots at ff_cold_1v98, whose reset slot keeps 6 % over its row and whose strobe keeps 10 %. Among the OTA figures the two fast crossings at 1.62 V have the lowest DC gain (64.57 dB), ff_cold_1v98 the lowest phase margins (87.2 and 84.5 degrees), and ff_hot_rchigh the lowest loop bandwidth and the only settling error above zero. ss_cold_rclow has the least tail headroom, the slowest comparator and the slowest switches, with the sampling time constant at 18.7 ns against its 50 ns row.
+The closest rows are the slots at ff_cold_1v98, whose reset slot keeps 6 % over its row and whose strobe keeps 10 %. The chop edge comes 20 cell delays into R1 and as many before its end, so it has the same margin on both sides, 7.62 ns at ff_cold_1v98. Among the OTA figures the two fast crossings at 1.62 V have the lowest DC gain (64.88 dB), ff_cold_1v98 the lowest phase margin in P2 (87.3 degrees), and ff_hot_rchigh the largest settling error (0.0046 %). ss_cold_rclow has the least tail headroom, the slowest comparator and the slowest switches, with the sampling time constant at 25.2 ns against its 50 ns row, since Cs1 is 1.75 pF.
 
 The sign-off corners were not rerun for this document, so the table carries no column for them. Their figures are in the README's results.
 
 ## Whole modulator at ff_hot_rchigh
 
-ff_hot_rchigh is the worst crossing for the OTA by the block figures. It has the lowest OTA gain (tied with ff_hot_1v62), the lowest loop bandwidth (1.18 MHz), the only settling error above zero and the slowest output reset among the fast crossings, and its 1.62 V supply narrows the swing. Its low-frequency loop gain (54.6 dB) is not the lowest, because ff_hot_1v62 has 54.0 dB, but that crossing carries the light low-MIM load and settles fully. ss_cold_rclow, the other candidate, keeps more OTA margin (66.21 dB, 1.88 MHz, no settling error), and its slow comparator uses 3.11 ns of a 27 ns strobe. Sign-off already runs mod_dc and startup at ss_cold.
+ff_hot_rchigh is the worst crossing for the OTA by the block figures. It has the lowest OTA gain (tied with ff_hot_1v62), the largest settling error and the slowest output reset among the fast crossings, and its 1.62 V supply narrows the swing. ss_cold_rclow, the other candidate, keeps more OTA margin (66.71 dB, a settling error of 0.00015 %), and its slow comparator uses 3.11 ns of a 27 ns strobe. Sign-off already runs mod_dc and startup at ss_cold. The modulator runs chopped, its default mode.
 
 | Figure | Limit | ff_hot_rchigh |
 |---|---|---|
 | mod_dc.error_fs at 0.2 V | at most 0.02 | 0 (bit mean exactly 0.5) |
-| mod_dc.swing_margin_v at 0.2 V | at least 0 | 0.307 (swing limit 0.645 V) |
-| mod_dc.y1_rms_ratio at 0.2 V | 0.7 to 1.4 | 1.043 |
-| mod_dc.y2_rms_ratio at 0.2 V | 0.7 to 1.4 | 1.121 |
-| mod_dc.k1 at 0.2 V | 0.49 to 0.51 | 0.4995 |
+| mod_dc.swing_margin_v at 0.2 V | at least 0 | 0.314 (swing limit 0.465 V) |
+| mod_dc.y1_rms_ratio at 0.2 V | 0.7 to 1.4 | 0.999 |
+| mod_dc.y2_rms_ratio at 0.2 V | 0.7 to 1.4 | 0.876 |
+| mod_dc.k1 at 0.2 V | 0.49 to 0.51 | 0.4996 |
 | mod_dc.k2 at 0.2 V | 0.245 to 0.255 | 0.2496 |
-| mod_dc.previous_bit_share at 0.2 V | at most 0.01 | 3.8e-6 |
-| startup.settle_us | at most 100 | 35.4 |
+| mod_dc.previous_bit_share at 0.2 V | at most 0.01 | 4.9e-5 |
+| startup.settle_us | at most 100 | 31.5 |
 
-mod_dc runs 32 start cycles and counts the next 192. The largest integrator output is y1's peak of 0.339 V, which leaves the margin of 0.307 V. The sign-off run of `.ci/run` on a clean clone of 0ef9ef5, with the same extracted OTA and the same mod_dc, gave its narrowest margin at ss_hot and 0.2 V, 0.356 V, so fast transistors at 1.62 V and 85 C with high capacitors give the narrowest swing of all, by 0.05 V. The step regression finds both coefficients within 0.2 % of 1/2 and 1/4, and Cs1 carries almost nothing of the previous bit.
+mod_dc runs 48 start cycles and counts the next 192. The largest integrator output is 0.151 V, which leaves the margin of 0.314 V against a swing limit of 0.465 V, narrower than before the noise resize because the sinks and sources now run in strong inversion. The sign-off run gives its narrowest margins at ss_hot (README), where the swing limit is 0.47 V too. The step regression finds both coefficients within 0.2 % of 1/2 and 1/4, and Cs1 carries almost nothing of the previous bit.
 
 ## Runs
 
-Every figure above comes from one run of `make layout` followed by `make crossings CROSSING_JOBS=2`, which ran `signoff run -j 2 crossings/tokeel_crossings.toml` with its report in build/signoff/tokeel_crossings/report.json. It was made on commit 52ba4d2, with the layout drawn by the script of 0ef9ef5, which writes the same GDS. The verdict was SIGNOFF PASS, with 24 of 24 spec items passed. The d_cosim libraries of the crossings were already built, so make did not rebuild them. The worst block figure of each row equals that of an earlier run on e2cbb80, and the mod_dc figures moved with its start cycles, which went from 16 to 32.
+Every figure above comes from one run of `make crossings CROSSING_JOBS=1` on commit 92b15e2, after `make layout`, which built the d_cosim libraries of the crossings and ran `signoff run -j 1 crossings/tokeel_crossings.toml`, with its report in build/signoff/tokeel_crossings/report.json. The verdict was SIGNOFF PASS, with 24 of 24 spec items passed.
 
-| Part | Wall time |
+| Part | Time |
 |---|---|
-| Whole run | 6.5 min wall, 9.8 min CPU, beside a sign-off run of the schematic on 6 cores |
+| Whole run, with the library builds | 19.0 min wall, 18.0 min CPU, beside a sign-off run on 7 cores |
