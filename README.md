@@ -38,45 +38,64 @@ The first stage is chopped. Switches at the OTA's input and output terminals, in
 
 ## Results
 
-Only SIGNOFF PASS is signed off. `signoff run signoff/tokeel.toml` ends with SIGNOFF PASS (40 of 40 rows, and the three planted faults caught), and signoff/ota.toml, the drawn OTA on its own, ends with SIGNOFF PASS too. signoff/pending, which CI prints, holds only the project's own listed test miss.
+Only SIGNOFF PASS is signed off. `signoff run signoff/tokeel.toml` ends with SIGNOFF PASS (47 of 47 rows, and the four planted faults caught), and signoff/ota.toml, the drawn OTA with its chopper on its own, ends with SIGNOFF PASS too. signoff/pending, which CI prints, holds only the project's own listed test miss.
 
-Each figure below is the worst of its row over the corners (tt, ss_cold, ss_hot, ff_hot), from `.ci/run` on a clean clone of commit d1732c3, which gave every row the same value as an earlier `signoff run signoff/tokeel.toml` on a34c53f, the same circuits and benches. Every bench that holds the OTA simulates the netlist that Magic extracted from its layout (capacitance only). The bias, comparator, switches, drivers and capacitor network are not drawn, so they are simulated from their schematics, with estimated junction areas and wire loads. SNDR and in-band noise are figures of the loop model (model/) on block parameters that model_sndr simulates at each corner on those netlists. doc/datasheet.md gives the minimum, typical and maximum of each.
+Each figure below is the worst of its row over the corners (tt, ss_cold, ss_hot, ff_hot), from `signoff run signoff/tokeel.toml` on commit 92b15e2 (the clean-clone CI run of d45cb1f gave every row the same value), with the modulator in its default chopped mode. Every bench that holds the OTA simulates the netlist that Magic extracted from its layout (capacitance only). The bias, comparator, switches, drivers and capacitor network are not drawn, so they are simulated from their schematics, with estimated junction areas and wire loads. SNDR and in-band noise are figures of the loop model (model/) on block parameters that model_sndr simulates at each corner on those netlists. doc/datasheet.md gives the minimum, typical and maximum of each. The column "Before" gives the worst figure of the unchopped design with the first OTA, from the clean-clone CI run of d1732c3, for the rows that moved.
 
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| SNDR at -6 dBFS in the 1 kHz band | at least 72 dB | 74.91 dB | ff_hot | model, extracted OTA |
-| Supply current at typical | at most 25 uA | 11.46 uA | tt | transistors 10.58 uA and phase generator 0.88 uA (flow estimate) |
-| First-integrator settling error | at most 0.1 % | 0.00025 % | ss_hot | extracted OTA |
-| OTA phase margin, integrator 1 | at least 55 deg | 86.99 deg | ff_hot | extracted OTA |
-| OTA DC gain | at least 60 dB | 65.87 dB | ff_hot | extracted OTA |
-| OTA offset sigma, 30 samples | at most 4 mV | 2.34 mV | tt | extracted OTA |
-| Model agreement at -0.2, 0 and 0.2 V | at most 0.02 FS | 0.0104 FS | ss_cold, -0.2 V | transistors against the model |
-| Integrator swing margin | at least 0 V | 0.356 V | ss_hot, 0.2 V | transistors |
-| Conversion at -0.2, 0 and 0.2 V, typical and every corner | at most 0.02 FS | 0 FS | every corner | transistors |
-| CMFB loop phase margin | at least 45 deg | 95.07 deg | ss_cold | extracted OTA |
-| Start-up | at most 100 us | 37.31 us | tt | transistors |
-| Phase generator bench failures and unknown outputs after reset | 0 | 0 and 0 | tt delays | RTL in Icarus |
-| Phase generator setup and hold slack, slow and fast | at least 0 ns | 1459 ns and 0.229 ns | fast (hold) | routed, OpenSTA |
-| Routing violations | 0 | 0 | | routed |
-| SNDR at typical (stretch) | at least 78 dB | 75.77 dB, missed | tt | model |
-| Supply current (stretch) | at most 12 uA | 11.46 uA | tt | |
-| In-band noise estimate (stretch) | at most 35.4 uV | 25.47 uV | ff_hot | model, from .noise and kT/C |
-| SNDR with 5 mismatch samples (project) | at least 72 dB | 75.43 dB | tt | model |
-| OTA tail source-drain voltage (project) | at least 0.15 V | 0.478 V | ss_cold | extracted OTA |
-| OTA phase margin, integrator 2 (project) | at least 45 deg | 84.38 deg | ff_hot | extracted OTA |
-| y1 and y2 rms over the ideal loop (project) | 0.7 to 1.4 | 0.963 and 0.888 | tt 0 V, ff_hot 0.2 V | transistors |
-| k1 and k2 from the integrator steps (project) | 1/2 and 1/4 within 2 % | 0.4996 and 0.2496 | ff_hot, 0.2 V | transistors |
-| Previous bit's share of a y1 step (project) | at most 0.01 | 2.5e-5 | ss_hot, 0.2 V | transistors |
-| Swing margin and conversion at ±0.3 V (project) | at least 0 V, at most 0.02 FS | 0.375 V and 0.0104 FS | ss_hot | transistors |
-| y1 and y2 rms ratios at ±0.3 V (project) | 0.7 to 1.4 | 0.999 and 1.003 | ss_hot | transistors |
-| OTA output common-mode error, 30 samples (project) | at most 20 mV | 5.55 mV | tt | extracted OTA |
-| Comparator decision with 1 mV (project) | at most 4.5 ns | 3.10 ns | ss_cold | schematic |
-| Comparator offset sigma, 30 samples (project) | at most 15 mV | 13.65 mV | tt | schematic |
-| OTA output reset time constant (project) | 2 ns at tt and ff_hot, 5 ns at ss | 0.34 ns and 2.14 ns | tt, ss_cold | schematic |
-| Largest sampling time constant (project) | at most 50 ns | 24.98 ns | ss_cold | schematic |
-| Delay cells kept, reset slot and gaps of the routed phase generator (project) | 0 missing, 12 ns, 1 ns | 0, 13.70 ns, 1.40 ns | fast Liberty | routed, OpenSTA |
+| Row | Limit | Worst | Where | Before | Source |
+|---|---|---|---|---|---|
+| SNDR at -6 dBFS in the 1 kHz band | at least 72 dB | 77.87 dB | ff_hot | 74.91 dB | model, extracted OTA |
+| Supply current at typical | at most 25 uA | 11.56 uA | tt | 11.46 uA | transistors 10.58 uA and phase generator 0.98 uA (flow estimate) |
+| First-integrator settling error | at most 0.1 % | 0.0039 % | ss_hot | 0.00025 % | extracted OTA |
+| OTA phase margin, integrator 1 | at least 55 deg | 89.08 deg | ff_hot | 86.99 deg | extracted OTA |
+| OTA DC gain | at least 60 dB | 66.67 dB | ss_hot | 65.87 dB | extracted OTA |
+| OTA offset sigma, 30 samples | at most 4 mV | 2.38 mV | tt | 2.34 mV | extracted OTA |
+| Model agreement at -0.2, 0 and 0.2 V | at most 0.02 FS | 0.0104 FS | tt, -0.2 V | 0.0104 FS | transistors against the model |
+| Integrator swing margin | at least 0 V | 0.164 V | ss_hot, 0 V | 0.356 V | transistors |
+| Conversion at -0.2, 0 and 0.2 V, typical and every corner | at most 0.02 FS | 0.0104 FS (0 at tt) | ss_hot, 0 V | 0 FS | transistors |
+| CMFB loop phase margin | at least 45 deg | 96.36 deg | ss_cold | 95.07 deg | extracted OTA |
+| Start-up | at most 100 us | 31.45 us | every corner | 37.31 us | transistors |
+| Phase generator bench failures and unknown outputs after reset | 0 | 0 and 0 | tt delays | | RTL in Icarus |
+| Phase generator setup and hold slack, slow and fast | at least 0 ns | 1459 ns and 0.227 ns | fast (hold) | | routed, OpenSTA |
+| Routing violations | 0 | 0 | | | routed |
+| SNDR at typical (stretch) | at least 78 dB | 78.70 dB, met | tt | 75.77 dB, missed | model |
+| Supply current (stretch) | at most 12 uA | 11.56 uA | tt | 11.46 uA | |
+| In-band noise estimate (stretch) | at most 35.4 uV | 18.12 uV | ff_hot | 25.47 uV | model, from .noise and kT/C |
+| SNDR at every corner (project) | at least 76 dB | 77.87 dB | ff_hot | | model |
+| SNDR with 5 mismatch samples (project) | at least 72 dB | 78.06 dB and 77.71 dB | tt and ff_hot | 75.43 dB at tt | model |
+| Input offset at 0 V, chopped, 5 mismatch samples (project) | at most 50 uV | 16.9 uV | tt | | transistors |
+| Conversion at 0 V, unchopped (project) | at most 0.02 FS | 0 FS | tt | | transistors |
+| Integrator step with the chopper crossed (project) | at most 0.5 % | 0.0003 % | ff_hot | | extracted OTA |
+| OTA tail source-drain voltage (project) | at least 0.15 V | 0.477 V | ss_cold | 0.478 V | extracted OTA |
+| OTA phase margin, integrator 2 (project) | at least 45 deg | 86.98 deg | ff_hot | 84.38 deg | extracted OTA |
+| y1 and y2 rms over the ideal loop (project) | 0.7 to 1.4 | 0.898 and 0.817 | ff_hot, 0.2 V | 0.963 and 0.888 | transistors |
+| k1 and k2 from the integrator steps (project) | 1/2 and 1/4 within 2 % | 0.4996 and 0.2497 | ff_hot and tt | 0.4996 and 0.2496 | transistors |
+| Previous bit's share of a y1 step (project) | at most 0.01 | 1.0e-4 | ff_hot, -0.2 V | 2.5e-5 | transistors |
+| Swing margin and conversion at ±0.3 V (project) | at least 0 V, at most 0.02 FS | 0.243 V and 0 FS | ss_hot | 0.375 V and 0.0104 FS | transistors |
+| y1 and y2 rms ratios at ±0.3 V (project) | 0.7 to 1.4 | 1.011 and 1.175 | ss_hot | 0.999 and 1.003 | transistors |
+| OTA output common-mode error, 30 samples (project) | at most 20 mV | 6.76 mV | tt | 5.55 mV | extracted OTA |
+| Comparator decision with 1 mV (project) | at most 4.5 ns | 3.10 ns | ss_cold | | schematic |
+| Comparator offset sigma, 30 samples (project) | at most 15 mV | 13.65 mV | tt | | schematic |
+| OTA output reset time constant (project) | 2 ns at tt and ff_hot, 5 ns at ss | 0.34 ns and 2.14 ns | tt, ss_cold | | schematic |
+| Largest sampling time constant (project) | at most 50 ns | 31.85 ns | ss_cold | 24.98 ns | schematic, Cs1 of 1.75 pF |
+| Delay cells kept, reset slot and gaps of the routed phase generator (project) | 0 missing, 12 ns, 1 ns | 0, 13.71 ns, 1.39 ns | fast Liberty | 0, 13.70 ns, 1.40 ns | routed, OpenSTA |
+| Chop edge after the start and before the end of R1, routed (project) | at least 2 ns and 5 ns | 7.29 ns and 6.82 ns | fast Liberty | | routed, OpenSTA |
 
-The conversion and agreement figures are multiples of 1/192, the counted cycles of mod_dc. The planted faults are caught: a standard-threshold input pair fails the tail headroom at ss_cold, Cs1 instanced with the second integrator's capacitor unit takes the model's SNDR to 68.8 to 71.6 dB at the four corners, a reset slot that ends after the phase starts fails the logic bench, and a pair drain drawn on the wrong fold node fails LVS in signoff/ota.toml.
+The conversion and agreement figures are multiples of 1/96, the step of a bitstream mean over the 192 counted cycles of mod_dc. The planted faults are caught: a standard-threshold input pair leaves the OTA's output common mode 18 mV off vcm at ss_cold, so ota_ac prints no tail headroom there and the row fails, Cs1 instanced with the second integrator's capacitor unit takes the model's SNDR to 69.9 dB at ff_hot and under 72 dB at three of the four corners, the output chopper's crossed gates drawn on the straight terminals move the crossed integrator step by 999 to 1162 %, a reset slot that ends after the phase starts fails the logic bench, and a pair drain drawn on the wrong fold node fails LVS in signoff/ota.toml.
+
+### Offset in both modes
+
+mod_offset runs the whole transistor modulator at 0 V in both modes on each of five fixed-seed mismatch samples at tt, and reads the input by the state-corrected mean of an incremental converter over 64 counted cycles. The unchopped offset matches the OTA's own offset times (1 + Cp/Cs1), where the OTA's offset is taken, in the same run, as the mean voltage across its summing nodes at the end of each P1.
+
+| Sample | Chopped | Unchopped | OTA input times (1 + Cp/Cs1) |
+|---|---|---|---|
+| 1 | -9.3 uV | -230.8 uV | -223.1 uV |
+| 2 | 12.4 uV | -1715.4 uV | -1718.9 uV |
+| 3 | -16.9 uV | 3022.9 uV | 3011.9 uV |
+| 4 | -15.7 uV | -833.5 uV | -815.6 uV |
+| 5 | -11.6 uV | 543.2 uV | 551.4 uV |
+
+Chopping takes the offset down by a factor of 25 to 180. What is left comes from the charge that the network's own switches inject on the summing nodes, which reaches the integrator in both chop states.
 
 ### OTA layout
 
@@ -107,11 +126,11 @@ The corner crossings that the specification's ranges allow (slow and cold at 1.9
 
 | Path | Contents |
 |---|---|
-| ip/ | the blocks as hand-written SPICE subcircuits: ota, bias, comparator, tgate, driver, the switched-capacitor network that loads the OTA (sc_network), and the modulator that connects them |
-| layout/ | the OTA layout script (klayout.db) and the script that renders its picture |
+| ip/ | the blocks as hand-written SPICE subcircuits: ota (with its chopper), bias, comparator, tgate, driver, the switched-capacitor network that loads the OTA (sc_network), and the modulator that connects them |
+| layout/ | the OTA layout script (klayout.db), with its chopper, and the script that renders its picture |
 | rtl/ | the phase generator in SystemVerilog, its d_cosim wrapper and the delay-cell model generator |
 | flow/ | the phase generator's configuration, constraints and hooks for the stock OpenROAD flow, and its run script |
-| benches/ | ngspice decks of the blocks with their shared fixtures and loop-gain formulas, the decks that give the model its parameters (benches/model/), the Python command benches of the whole modulator (mod_dc, startup, power, model_sndr), and the phase generator's logic bench, flow bench and power estimate |
+| benches/ | ngspice decks of the blocks with their shared fixtures and loop-gain formulas, the decks that give the model its parameters (benches/model/) with the OTA's noise by device group (noise_groups.py), the Python command benches of the whole modulator (mod_dc, mod_offset, startup, power, model_sndr), and the phase generator's logic bench, flow bench and power estimate |
 | model/ | the ideal loop equations, the modulator model with its noise and errors, the sinc3 decimator, the SNDR code and the long records |
 | signoff/ | the sign-off configurations (tokeel.toml, and ota.toml for the drawn OTA), the locked limits and the list of open items |
 | crossings/ | the configuration of the corner crossings and their phase-generator slot bench |
@@ -143,4 +162,4 @@ Run the tests and the sign-off, as CI does:
 
     .ci/run
 
-`.ci/run` checks the machine's tools and calls `make test`, which installs the pinned Python packages, builds the d_cosim libraries, the OTA layout and the routed phase generator, runs the pytest suite, runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. On a clean clone of commit d1732c3 with an empty HOME it took 18.6 minutes on 8 cores and 108.4 CPU-minutes of user time (`time .ci/run`), of which the sign-off of signoff/tokeel.toml took 14 minutes for its rows and 2.3 minutes for its three planted faults. Each of its 14 mod_dc runs (32 start and 192 counted cycles) first simulates the model's parameters, which took about 20 s alone at tt.
+`.ci/run` checks the machine's tools and calls `make test`, which installs the pinned Python packages, builds the d_cosim libraries, the OTA layout and the routed phase generator, runs the pytest suite, runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. On a clean clone of commit d45cb1f with an empty HOME it took 25.2 minutes on 8 cores and 157.8 CPU-minutes of user time (`time .ci/run`), with 315 tests passed and 2 expected failures, and both configurations ended SIGNOFF PASS with the figures above, each the same as in the run of 92b15e2. The sign-off of signoff/tokeel.toml took 20.4 minutes for its rows and 2.3 minutes for its four planted faults. Its 15 mod_dc runs (48 start and 192 counted cycles) take most of the time, each first simulating the model's parameters, and its five mod_offset runs simulate the modulator twice, once in each mode. The run was not repeated on 2 cores, where the same CPU time would take about 80 minutes.

@@ -4,6 +4,8 @@ Tokeel is a second-order, single-bit, switched-capacitor delta-sigma modulator f
 
 One fully differential folded-cascode OTA serves both integrators. Integrator 1 owns it for one period of the 512 kHz clock and integrator 2 for the next, and a reset slot of about 20 ns between them returns the OTA's inputs to vcmi and its outputs to vcm, so neither integrator inherits the other's charge. An input feed-forward branch and a passive adder (weights 1 : 2 : 8) in front of a StrongARM comparator leave the integrators little more than quantization noise to carry.
 
+The first stage is chopped. Switches inside the OTA cell cross its inputs and its outputs together in every second modulator cycle, so both integrators see the OTA's offset and flicker noise with the sign (-1)^n and the loop keeps its polarity. The decimator's null at fs/2 removes what chopping moves there, so the battery gauge needs no offset calibration. The chop state changes only inside R1, while the OTA's nodes are held in reset.
+
 ## Block diagram
 
 ```
@@ -55,6 +57,17 @@ The loop is y1[n+1] = y1[n] + k1 (u[n] - 0.4 V v[n]), y2[n+1] = y2[n] + k2 y1[n+
 | dclk | output | 256 kHz strobe, dout changes on its rising edge |
 | chop | phase generator to modulator | chop state, which toggles once per modulator cycle inside R1 while chop_en is high and is zero from the first R1 after chop_en falls. The modulator buffers it into chop and chopb for the OTA's chopper |
 
+## Modes
+
+| Mode | chop_en | Input offset at tt, 5 mismatch samples | SNDR at -6 dBFS, tt | SNDR, worst corner | Use |
+|---|---|---|---|---|---|
+| Chopped | high (default) | 9.3 to 16.9 uV | 78.70 dB | 77.87 dB (ff_hot) | every measurement |
+| Unchopped | low | 0.23 to 3.02 mV | 76.50 dB | 75.67 dB (ff_hot) | comparison, and a fallback if the chop register is suspected |
+
+Both modes come from `signoff run signoff/tokeel.toml` on 92b15e2. The offsets are transistor figures of mod_offset, which runs the whole modulator at 0 V in both modes on each mismatch sample and reads the input by the state-corrected mean of an incremental converter over 64 counted cycles, u = FS mean(v) + (y1[N] - y1[0]) / (k1 N). The SNDR figures are those of the loop model on the parameters that model_sndr simulates at each corner. The unchopped offset follows the OTA's own offset times (1 + Cp/Cs1). On the same samples the mean voltage across the summing nodes in P1 predicts it within 0.2 to 3.4 % (sample 3: 3.023 mV measured, 3.012 mV predicted). The chopped offset is what the network's own switches inject on the summing nodes, which the chopper cannot turn around.
+
+chop_en may change at any time. The chop state goes to zero at the first R1 after chop_en falls and starts toggling again at an R1 after it rises, which the logic bench checks with chop_en dropped at five points of the cycle in both chop states. How long the decimated output takes to settle after a change of mode was not simulated.
+
 ## Operating conditions
 
 | Condition | Range |
@@ -62,7 +75,7 @@ The loop is y1[n+1] = y1[n] + k1 (u[n] - 0.4 V v[n]), y2[n+1] = y2[n] + k2 y1[n+
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
 | Clock | 512 kHz, edges of a few ns |
-| Input | ±0.4 V differential full scale, overload at -1.5 dBFS at the worst corner (SNDR against level) |
+| Input | ±0.4 V differential full scale, overload at -1.9 dBFS at the worst corner (SNDR against level) |
 | References and common modes | from the bench through 500 Ohm, the input through 1 kOhm a side |
 
 The sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high passives), ss_hot (1.62 V, 85 C, high passives) and ff_hot (1.98 V, 85 C, low passives).
@@ -75,60 +88,69 @@ Every period of the clock starts with a reset slot and then gives the OTA to one
 |---|---|---|---|---|
 | Phase end to reset (non-overlap) | q to 8 | 2.2 ns | 7.98 ns | 2.81 ns |
 | Reset R (phr) | 8 to 48 | 22.0 ns | 38.46 ns | 13.70 ns |
-| Reset to next phase (non-overlap) | 48 to 52 | 2.2 ns | 3.96 ns | 1.40 ns |
+| Reset to next phase (non-overlap) | 48 to 52 | 2.2 ns | 3.96 ns | 1.39 ns |
 | Bottom-plate delay (ph1d, ph2d) | 0 to 4, 52 to 56 | 2.2 ns | 3.92 ns | 1.39 ns |
 | Comparator strobe phc after the sum phs | 8 to 18 | 10 cells of 0.55 ns | 9.68 ns | 3.44 ns |
+| Chop edge after the start of R1 | 8 to 28 | 10.98 ns | 20.01 ns | 7.29 ns |
+| Chop edge before the end of R1 | 28 to 48 | 10.98 ns | 18.42 ns | 6.82 ns |
 | Integration phase | 52 to the next edge | 1.924 us | 1.893 us at ss_hot | 1.933 us at ff_hot |
 
-The tt column comes from the d_cosim library of the phase generator (tests/test_phasegen_cosim.py). The slow and fast columns are OpenSTA's times between the chain taps of the routed phase generator with the Liberty files ss_n40C_1v60 and ff_n40C_1v95 and the early derate of 0.95 (the flow bench). The phase lengths are those that model_sndr takes from the delay cell's Liberty delay at each sign-off corner.
+The tt column comes from the d_cosim library of the phase generator (tests/test_phasegen_cosim.py, and crossings/phasegen_slots.py for the chop edge). The slow and fast columns are OpenSTA's times between the chain taps of the routed phase generator with the Liberty files ss_n40C_1v60 and ff_n40C_1v95 and the early derate of 0.95 (the flow bench). The phase lengths are those that model_sndr takes from the delay cell's Liberty delay at each sign-off corner.
 
-In R1 the adder's bottom plates go to vcm (phs) and the comparator is strobed by phc about 5 ns later. Its decision is latched before R1 ends and drives the DAC selects, which gate ph1d. dout takes the decision on the clock edge that starts period 2.
+In R1 the adder's bottom plates go to vcm (phs) and the comparator is strobed by phc about 5 ns later. The chop register is clocked by tap 28, in the middle of R1. Its decision is latched before R1 ends and drives the DAC selects, which gate ph1d. dout takes the decision on the clock edge that starts period 2.
 ## Performance
 
-Every figure below comes from `.ci/run` on a clean clone of commit d1732c3 (the same values as `signoff run signoff/tokeel.toml` on a34c53f), except the three rows marked `make records`, which come from the long records of the model on the circuits and benches of a34c53f. Min and max are over the four sign-off corners and typ is tt. The OTA is simulated as Magic extracted it from its layout (capacitance only) in every bench that holds it, and the bias, comparator, switches, drivers and capacitor network from their schematics with estimated junction areas and wire loads. "Model" figures come from the loop model (model/modulator.py) run on block parameters that model_sndr simulates at that corner on the same netlists.
+Every figure below comes from `signoff run signoff/tokeel.toml` on commit 92b15e2, in the chopped mode unless marked, except the rows marked `make records`, which come from the long records of the model on d45cb1f. Min and max are over the four sign-off corners and typ is tt. The OTA is simulated as Magic extracted it from its layout (capacitance only) in every bench that holds it, and the bias, comparator, switches, drivers and capacitor network from their schematics with estimated junction areas and wire loads. "Model" figures come from the loop model (model/modulator.py) run on block parameters that model_sndr simulates at that corner on the same netlists.
 
 | Figure | Limit | Min | Typ | Max | Source |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS, 10 Hz to 1 kHz | at least 72 dB | 74.91 dB (ff_hot) | 75.77 dB | 76.87 dB (ss_cold) | model, extracted OTA |
-| SNDR at -6 dBFS, 5 mismatch samples at tt | at least 72 dB | 75.43 dB | | 76.20 dB | model, extracted OTA |
-| In-band noise, an estimate from .noise and kT/C | at most 35.4 uV (stretch) | 20.32 uV (ss_cold) | 23.08 uV | 25.47 uV (ff_hot) | model, extracted OTA |
-| Peak SNDR, 65,536 cycles | | 77.30 dB (tt, -3 dBFS) | 77.30 dB | 77.76 dB (ss_cold, -5 dBFS) | model, `make records` |
-| Dynamic range, SNDR trend at 0 dB | | 81.4 dB (ff_hot) | 82.2 dB | 83.3 dB (ss_cold) | model, `make records` |
-| Overload, SNDR 6 dB under its trend | | -1.7 dBFS (ss_cold) | -1.6 dBFS | -1.5 dBFS (ff_hot) | model, `make records` |
-| Supply current at 1.8 V | at most 25 uA | | 11.46 uA | | transistors and flow estimate |
-| Bitstream mean against the model at -0.2, 0 and 0.2 V | at most 0.02 FS | 0 | 0 | 0.0104 FS (ss_cold, -0.2 V) | transistors, extracted OTA |
-| Bitstream mean against vin/0.4 V at -0.2, 0 and 0.2 V | at most 0.02 FS | 0 | 0 | 0 | transistors, extracted OTA |
-| Integrator swing margin at -0.2 to 0.2 V | at least 0 V | 0.356 V (ss_hot) | 0.564 V | 0.760 V (ff_hot) | transistors, extracted OTA |
-| First-integrator settling error, 0.2 V step | at most 0.1 % | 0 | 0 | 0.00025 % (ss_hot) | extracted OTA |
-| OTA DC gain | at least 60 dB | 65.87 dB (ff_hot) | 66.71 dB | 67.47 dB (ss_hot) | extracted OTA |
-| OTA phase margin, integrator 1 | at least 55 deg | 86.99 deg (ff_hot) | 88.25 deg | 89.99 deg (ss_cold) | extracted OTA |
-| OTA phase margin, integrator 2 | at least 45 deg | 84.38 deg (ff_hot) | | 100.96 deg | extracted OTA |
-| CMFB loop phase margin | at least 45 deg | 95.07 deg (ss_cold) | 107.09 deg | 124.20 deg (ff_hot) | extracted OTA |
-| OTA offset sigma, 30 samples at tt | at most 4 mV | | 2.34 mV | | extracted OTA |
+| SNDR at -6 dBFS, 10 Hz to 1 kHz | at least 72 dB, 78 dB at tt (stretch) | 77.87 dB (ff_hot) | 78.70 dB | 79.43 dB (ss_cold) | model, extracted OTA |
+| SNDR at -6 dBFS, unchopped | | 75.67 dB (ff_hot) | 76.50 dB | 77.29 dB (ss_cold) | model, extracted OTA |
+| SNDR at -6 dBFS, 5 mismatch samples | at least 72 dB | 77.71 dB (ff_hot) | 78.06 dB (tt, lowest) | 79.22 dB (tt) | model, extracted OTA |
+| In-band noise, an estimate from .noise and kT/C | at most 35.4 uV (stretch) | 15.13 uV (ss_cold) | 16.47 uV | 18.12 uV (ff_hot) | model, extracted OTA |
+| Input offset at 0 V, 5 mismatch samples at tt | at most 50 uV (project) | 9.3 uV | | 16.9 uV | transistors, extracted OTA |
+| Input offset at 0 V, unchopped, same samples | | 0.23 mV | | 3.02 mV | transistors, extracted OTA |
+| Peak SNDR, 65,536 cycles | | 78.45 dB (ff_hot, -3 dBFS) | 79.57 dB (-5 dBFS) | 80.04 dB (ss_cold, -3 dBFS) | model, `make records` |
+| Dynamic range, SNDR trend at 0 dB | | 84.4 dB (ff_hot) | 85.3 dB | 86.4 dB (ss_cold) | model, `make records` |
+| Overload, SNDR 6 dB under its trend | | -2.2 dBFS (ss_cold) | -2.0 dBFS | -1.9 dBFS (ss_hot, ff_hot) | model, `make records` |
+| Supply current at 1.8 V | at most 25 uA, 12 uA (stretch) | | 11.56 uA | | transistors and flow estimate |
+| Bitstream mean against the model at -0.2, 0 and 0.2 V | at most 0.02 FS | 0 | 0 | 0.0104 FS (tt, -0.2 V) | transistors, extracted OTA |
+| Bitstream mean against vin/0.4 V at -0.2, 0 and 0.2 V | at most 0.02 FS | 0 | 0 | 0.0104 FS (ss_hot, 0 V) | transistors, extracted OTA |
+| Bitstream mean against vin/0.4 V at 0 V, unchopped | at most 0.02 FS | | 0 | | transistors, extracted OTA |
+| Integrator swing margin at -0.2 to 0.2 V | at least 0 V | 0.164 V (ss_hot, 0 V) | 0.366 V | 0.492 V (ff_hot) | transistors, extracted OTA |
+| First-integrator settling error, 0.2 V step | at most 0.1 % | 0.0003 % | 0.00045 % | 0.0039 % (ss_hot) | extracted OTA |
+| Integrator step with the chopper crossed against straight | at most 0.5 % (project) | 0.00015 % | 0.0002 % | 0.0003 % (ff_hot) | extracted OTA |
+| OTA DC gain | at least 60 dB | 66.67 dB (ss_hot) | 67.23 dB | 67.23 dB (tt) | extracted OTA |
+| OTA phase margin, integrator 1 | at least 55 deg | 89.08 deg (ff_hot) | 89.81 deg | 90.27 deg (ss_hot) | extracted OTA |
+| OTA phase margin, integrator 2 | at least 45 deg | 86.98 deg (ff_hot) | 88.57 deg | 99.24 deg (ss_cold) | extracted OTA |
+| CMFB loop phase margin | at least 45 deg | 96.36 deg (ss_cold) | 103.81 deg | 114.41 deg (ff_hot) | extracted OTA |
+| OTA offset sigma, 30 samples at tt | at most 4 mV | | 2.38 mV | | extracted OTA |
+| OTA output common-mode error, 30 samples at tt | at most 20 mV (project) | | | 6.76 mV | extracted OTA |
 | Comparator offset sigma, 30 samples at tt | at most 15 mV | | 13.65 mV | | schematic |
-| Start-up from the supply ramp | at most 100 us | 35.36 us (ss_hot) | 37.31 us | 37.31 us | transistors, extracted OTA |
-| Phase generator setup and hold slack, slow and fast | at least 0 ns | hold 0.229 ns (fast) | | setup 1459 ns | routed, OpenSTA |
+| Start-up from the supply ramp | at most 100 us | 31.45 us | 31.45 us | 31.45 us | transistors, extracted OTA |
+| Chop edge after the start and before the end of R1, routed | at least 2 and 5 ns (project) | 7.29 and 6.82 ns (fast) | | | routed, OpenSTA |
+| Phase generator setup and hold slack, slow and fast | at least 0 ns | hold 0.227 ns (fast) | | setup 1459 ns | routed, OpenSTA |
 | Routing violations, missing delay cells | 0 | | 0 and 0 | | routed |
 | Logic bench failures, unknown outputs after reset | 0 | | 0 and 0 | | RTL in Icarus, tt delays |
 
-The stretch goals are met for the supply current (11.46 uA against 12 uA) and missed for the SNDR at typical (75.77 dB against 78 dB).
+The stretch goals are met, the SNDR at typical by 0.70 dB (78.70 dB against 78 dB) and the supply current by 0.44 uA (11.56 uA against 12 uA). The start-up figure is the first sample after the supply ramp at every corner, because the output common mode is within 10 mV of vcm from then on.
 
 ## Block parameters of the model
 
-model_sndr simulates each parameter at its corner: the capacitors from the network's MIM units and node capacitances (AC), the OTA's DC gain (ota_ac), the closed-loop time constants from the loop-gain crossovers of both integrators (ota_loop), its noise by .noise in the P1 configuration fitted as white plus 1/f noise, the slew rate and what the reset leaves of y1 from a transient of P1 and the reset after it, the OTA's and the comparator's offsets, and the swing limit from a DC sweep.
+model_sndr simulates each parameter at its corner: the capacitors from the network's MIM units and node capacitances (AC), the OTA's DC gain (ota_ac), the closed-loop time constants from the loop-gain crossovers of both integrators (ota_loop), its noise by .noise in the P1 configuration fitted as white plus 1/f noise, the slew rate and what the reset leaves of y1 from a transient of P1 and the reset after it, the OTA's and the comparator's offsets, and the swing limit from a DC sweep. The OTA's chopper is in the straight state in these decks, so its switches' noise and capacitance are included.
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Cs1, Ci1 (pF) | 1.250, 2.500 | 1.404, 2.809 | 1.404, 2.809 | 1.104, 2.208 |
-| Cp, OTA input node (fF) | 175.7 | 167.8 | 182.6 | 183.2 |
+| Cs1, Ci1 (pF) | 1.746, 3.493 | 1.960, 3.920 | 1.960, 3.920 | 1.544, 3.089 |
+| Cp, OTA input node (fF) | 182.5 | 174.7 | 189.6 | 190.0 |
 | Adder sum node (fF) | 563.9 | 650.9 | 650.9 | 484.8 |
-| OTA DC gain | 2165 | 2044 | 2364 | 1965 |
-| tau1, tau2 (ns) | 109.1, 65.9 | 103.3, 52.7 | 131.0, 78.0 | 109.1, 67.5 |
-| Slew rate (V/us) | 1.44 | 1.34 | 1.24 | 1.53 |
-| OTA white noise (nV/rtHz, differential) | 97.3 | 81.1 | 110.4 | 109.4 |
-| OTA flicker coefficient (V^2) | 2.58e-11 | 2.58e-11 | 2.61e-11 | 2.50e-11 |
-| Reset residue at the output, at the input | 3.8e-4, -6.1e-6 | -9.6e-5, -7.7e-7 | 2.3e-4, -4.1e-6 | 1.0e-3, -1.0e-5 |
-| Swing limit (V, differential) | 0.875 | 0.813 | 0.640 | 0.971 |
+| OTA DC gain | 2300 | 2166 | 2155 | 2212 |
+| tau1, tau2 (ns) | 133.4, 70.8 | 125.6, 57.0 | 159.7, 83.3 | 133.0, 72.8 |
+| Slew rate (V/us) | 1.17 | 1.10 | 1.01 | 1.24 |
+| OTA white noise (nV/rtHz, differential) | 82.5 | 70.2 | 93.3 | 92.7 |
+| OTA flicker coefficient (V^2) | 3.44e-11 | 3.30e-11 | 3.56e-11 | 3.39e-11 |
+| Reset residue at the output, at the input | -2.8e-4, -2.3e-5 | 3.8e-4, -2.8e-5 | -4.0e-4, -2.1e-5 | -2.5e-4, -1.4e-5 |
+| Swing limit (V, differential) | 0.709 | 0.679 | 0.474 | 0.769 |
 | Integration phase (us) | 1.924 | 1.895 | 1.893 | 1.933 |
 
 ## Curves
@@ -139,7 +161,25 @@ The curves come from `make records` (spectra, sndr-vs-level and noise-budget), w
 
 ![SNDR against input level](records/sndr_vs_level.png)
 
-The in-band noise of each term as simulated, beside the design budget of the architecture at the worst corner. The OTA's sampled thermal noise is 2.2e-10 V^2 at tt against its design share of 0.8e-10 V^2, so the modulator reaches 75 to 77 dB rather than the 78 dB stretch goal. Its white floor (97 nV/rtHz differential at tt) is about four times the 22 nV/rtHz that a hand estimate gives for the input pair alone in weak inversion, so the other devices of the OTA and its bias add most of it. The contribution of each device was not simulated.
+The in-band noise of each term as simulated, unchopped and chopped, beside the design budget of the architecture. Chopping takes the OTA's flicker noise (1.9e-10 V^2 at tt unchopped) and its offset out of the band. What is left is led by the OTA's sampled thermal noise, 1.21e-10 V^2 at tt and 1.58e-10 V^2 at ff_hot against the 1.5e-10 and 2.9e-10 V^2 that 78 dB at tt and 76 dB at ff_hot need, and by the kT/C of Cs1, 0.73e-10 V^2 at tt.
+
+The noise deck of model_sndr keeps each device's own noise density, and the shares below group them by role (channel thermal noise at 100 kHz, flicker noise at 1 kHz, extracted OTA in the P1 configuration, `signoff run signoff/tokeel.toml` on 92b15e2). The sinks still set two thirds of the white noise, even at gm/Id 8 against the pair's 17, because their thermal noise per unit of transconductance in strong inversion is about three times the pair's in weak inversion. Their gm/Id is held there by the swing at ss_hot. The tail's noise is common mode and does not reach the output.
+
+| Device group | White share, tt | White share, ff_hot | Flicker share, tt |
+|---|---|---|---|
+| Folding sinks | 67.1 % | 67.3 % | 88.0 % |
+| Input pair | 16.9 % | 18.0 % | 10.3 % |
+| Top sources | 14.0 % | 13.4 % | 1.4 % |
+| Chopper switches | 1.9 % | 1.3 % | 0 |
+| Cascodes | 0.04 % | 0.05 % | 0.3 % |
+| CMFB switches, tail | under 0.001 % | under 0.001 % | 0 |
+
+| Term, tt | Design budget (V^2) | Simulated, chopped (V^2) |
+|---|---|---|
+| kT/C of Cs1 | 1.40e-10 | 0.73e-10 |
+| kT/C of the input-node reset | 0.16e-10 | 0.04e-10 |
+| OTA thermal noise, sampled | 0.80e-10 | 1.21e-10 |
+| OTA flicker noise | 1.00e-10 | 0.003e-10 |
 
 ![Noise budget](records/budget.png)
 
@@ -149,21 +189,21 @@ The in-band noise of each term as simulated, beside the design budget of the arc
 
 | Block | Area | Source |
 |---|---|---|
-| OTA with its CMFB capacitors and switches | 4992 um2 (82.9 by 60.2 um) | drawn, `signoff run signoff/ota.toml` |
-| Phase generator | 2737 um2 die, 966 um2 of cells | routed on sky130hd by `make flow` |
-| Integrator and adder capacitors | about 5440 um2 of MIM | sum of the cap_mim_m3_1 units in ip/sc_network.spice, not drawn |
+| OTA with its chopper, CMFB capacitors and switches | 5065 um2 (87.3 by 58.0 um) | drawn, `signoff run signoff/ota.toml` on 4fd29a3 |
+| Phase generator | 1054 um2 of cells at 43 % utilization | routed on sky130hd by `make flow` |
+| Integrator and adder capacitors | about 6920 um2 of MIM | sum of the cap_mim_m3_1 units in ip/sc_network.spice, not drawn |
 | Comparator, bias, switches and drivers | not drawn | |
 
 ## Supply current
 
 | Block | Current at tt | Source |
 |---|---|---|
-| OTA | 7.74 uA | ota_ac, static |
-| Bias with its 1 uA reference | 2.42 uA | ota_ac, static |
-| Comparator, switch drivers and switching | 0.42 uA | power bench transistor current less the two above |
-| Phase generator | 0.88 uA (1.58 uW) | OpenROAD power of the routed design, tt Liberty, activity of the logic bench's stimulus |
-| Total | 11.46 uA | power bench |
+| OTA | 7.66 uA | ota_ac, static |
+| Bias with its 1 uA reference | 2.41 uA | ota_ac, static |
+| Comparator, switch and chop drivers and switching | 0.51 uA | power bench transistor current less the two above |
+| Phase generator | 0.98 uA (1.76 uW) | OpenROAD power of the routed design, tt Liberty, activity of the logic bench's stimulus |
+| Total | 11.56 uA | power bench, chopped |
 
 ## Open items
 
-Only the OTA is drawn. The comparator, bias, switches, drivers and capacitor network are simulated from their schematics with estimated junction areas and wire loads, and their layout is not part of this IP yet. The SNDR is a model figure, because ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures are estimates from .noise and kT/C. The 78 dB stretch goal for SNDR at typical is not met (75.77 dB), because the OTA's thermal noise is over its share of the budget. The gap after the reset slot is 1.40 ns at the fast Liberty corner against a 1 ns limit, timed between chain taps, so the skew of the output gates and port buffers is not in that figure.
+Only the OTA is drawn. The comparator, bias, switches, drivers and capacitor network are simulated from their schematics with estimated junction areas and wire loads, and their layout is not part of this IP yet. The SNDR is a model figure, because ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figures are estimates from .noise and kT/C. The 78 dB stretch goal at typical is met by 0.70 dB only. The gap after the reset slot is 1.39 ns at the fast Liberty corner against a 1 ns limit, timed between chain taps, so the skew of the output gates and port buffers is not in that figure, and the same holds for the chop edge's margins.

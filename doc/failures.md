@@ -124,7 +124,7 @@ The noise deck with each device's contribution put the sinks at about 70 % of th
 
 ## Noise attempt 2: Cs1 of 1.75 pF, and two levers not taken
 
-Three variants ran model_sndr on the schematic at tt, each with Cs1 at 1.75 pF. Cs1 alone gave an OTA thermal term of 11.12 uV and an unchopped SNDR of 76.83 dB. A pair of W/L 16/0.8 at the same area gave 10.72 uV and no gain in total (76.76 dB), because the pair's share does not depend on its gm and the shorter device adds flicker noise. Sinks of W/L 1/10 gave 10.15 uV (76.78 dB) but need the fold nodes another 0.1 V higher, which the swing at ss_hot cannot spare. Cs1 of 1.75 pF with the attempt 1 devices is the design. The chopped figures on the extracted OTA are in the README and the datasheet.
+Three variants ran model_sndr on the schematic at tt, each with Cs1 at 1.75 pF. Cs1 alone gave an OTA thermal term of 11.12 uV and an unchopped SNDR of 76.83 dB. A pair of W/L 16/0.8 at the same area gave 10.72 uV and no gain in total (76.76 dB), because the pair's share does not depend on its gm and the shorter device adds flicker noise. Sinks of W/L 1/10 gave 10.15 uV (76.78 dB) but need the fold nodes another 0.1 V higher, which the swing at ss_hot cannot spare. Cs1 of 1.75 pF with the attempt 1 devices is the design. Chopped, on the extracted OTA, it gives 78.70 dB at tt and 77.87 dB at ff_hot, with an OTA thermal term of 1.21e-10 V^2 at tt and 1.58e-10 V^2 at ff_hot (`signoff run signoff/tokeel.toml` on 92b15e2).
 
 ## Strong-inversion sinks left in triode by the old cascode bias
 

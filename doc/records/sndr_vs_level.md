@@ -5,7 +5,7 @@ simulated at each corner. Do not edit.
 
 | Corner | Peak SNDR (dB) | Peak at (dBFS) | Trend crosses 0 dB at (dBFS) | Overload, 6 dB under trend (dBFS) |
 |---|---|---|---|---|
-| tt | 79.49 | -5 | -85.4 | -2.0 |
-| ss_cold | 80.57 | -3 | -86.4 | -2.1 |
-| ss_hot | 79.23 | -3 | -85.2 | -1.9 |
-| ff_hot | 78.45 | -3 | -84.3 | -1.9 |
+| tt | 79.57 | -5 | -85.3 | -2.0 |
+| ss_cold | 80.04 | -3 | -86.4 | -2.2 |
+| ss_hot | 79.27 | -3 | -85.3 | -1.9 |
+| ff_hot | 78.45 | -3 | -84.4 | -1.9 |

@@ -5,7 +5,7 @@ simulated at each corner. Do not edit.
 
 | Corner | SNDR (dB) | Noise (uV rms) |
 |---|---|---|
-| tt | 78.75 | 16.38 |
-| ss_cold | 79.28 | 15.41 |
-| ss_hot | 78.62 | 16.63 |
-| ff_hot | 77.62 | 18.65 |
+| tt | 78.73 | 16.41 |
+| ss_cold | 79.23 | 15.49 |
+| ss_hot | 78.42 | 17.00 |
+| ff_hot | 77.53 | 18.84 |
