@@ -60,7 +60,7 @@ its severity, what the plan now does about it and the test or run that covers it
      - medium
      - ``mod_dc`` samples y1 at the end of each P1 and y2 at the end of each P2 and prints
        the rms of each over that of the ideal loop driven the same way, which starts from
-       the circuit's own state after the 32 start cycles.
+       the circuit's own state after the start cycles (48 since the noise resize).
      - ``y1_rms_ratio`` and ``y2_rms_ratio`` rows, 0.7 to 1.4 at every corner
    * - 6
      - The settling budget left out the feedback network's load (Ci1 in series with
@@ -84,7 +84,8 @@ its severity, what the plan now does about it and the test or run that covers it
        at ff, so it came to 75.1 dB at the worst corner.
      - medium
      - Cs1 is 1.25 pF and the budget was split again (76.6 dB worst). The model will take
-       Cp from the netlist it simulates.
+       Cp from the netlist it simulates. Cs1 went to 1.75 pF with the chopped first stage
+       (row 21).
      - ``sndr`` row and ``inband_noise_estimate``. The model takes Cp from an AC run of the
        network and the OTA, and the OTA's thermal noise came out over its share (see
        Design failures, "OTA thermal noise over its share of the budget")
@@ -95,7 +96,8 @@ its severity, what the plan now does about it and the test or run that covers it
      - Circuit faults aim at block benches. One tt ``mod_dc`` run was timed to set the
        cycle count and the bench's minutes. Once the regression rows of row 16 checked the
        loop's coefficients, the run was cut to 32 start and 192 counted cycles with a
-       100 ns step cap and a 0.1 pC charge tolerance.
+       100 ns step cap and a 0.1 pC charge tolerance. The start went to 48 cycles when the
+       narrower swing of the resized OTA slowed the recovery at 0.3 V.
      - the CI run time, recorded in the README
    * - 10
      - With zero delays every chain tap moves in the divider's step, so phr and phs never
