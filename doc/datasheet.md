@@ -95,7 +95,7 @@ Every period of the clock starts with a reset slot and then gives the OTA to one
 | Chop edge before the end of R1 | 28 to 48 | 10.98 ns | 18.42 ns | 6.82 ns |
 | Integration phase | 52 to the next edge | 1.924 us | 1.893 us at ss_hot | 1.933 us at ff_hot |
 
-The tt column comes from the d_cosim library of the phase generator (tests/test_phasegen_cosim.py, and crossings/phasegen_slots.py for the chop edge). The slow and fast columns are OpenSTA's times between the chain taps of the routed phase generator with the Liberty files ss_n40C_1v60 and ff_n40C_1v95 and the early derate of 0.95 (the flow bench). The phase lengths are those that model_sndr takes from the delay cell's Liberty delay at each sign-off corner.
+The tt column comes from the d_cosim library of the phase generator (tests/test_phasegen_cosim.py). Its chop rows are 20 chain delays of 0.549 ns, the tt rise delay that test uses, and the test checks that every chop edge in d_cosim falls 20 cell delays into R1. The slow and fast columns are OpenSTA's times between the chain taps of the routed phase generator with the Liberty files ss_n40C_1v60 and ff_n40C_1v95 and the early derate of 0.95 (the flow bench). The phase lengths are those that model_sndr takes from the delay cell's Liberty delay at each sign-off corner.
 
 In R1 the adder's bottom plates go to vcm (phs) and the comparator is strobed by phc about 5 ns later. The chop register is clocked by tap 28, in the middle of R1. Its decision is latched before R1 ends and drives the DAC selects, which gate ph1d. dout takes the decision on the clock edge that starts period 2.
 ## Performance
@@ -190,11 +190,13 @@ The noise deck of model_sndr keeps each device's own noise density, and the shar
 | Block | Area | Source |
 |---|---|---|
 | OTA with its chopper, CMFB capacitors and switches | 5065 um2 (87.3 by 58.0 um) | drawn, `signoff run signoff/ota.toml` on 4fd29a3 |
-| Phase generator | 1054 um2 of cells at 43 % utilization | routed on sky130hd by `make flow` |
+| Phase generator | 1054 um2 of cells at 43 % utilization | routed on sky130hd by `make flow` in the CI run of d45cb1f |
 | Integrator and adder capacitors | about 6920 um2 of MIM | sum of the cap_mim_m3_1 units in ip/sc_network.spice, not drawn |
 | Comparator, bias, switches and drivers | not drawn | |
 
 ## Supply current
+
+From `signoff run signoff/tokeel.toml` on 92b15e2.
 
 | Block | Current at tt | Source |
 |---|---|---|

@@ -149,3 +149,7 @@ At W/L 2/8 the six tail and ten top-source units in one interdigitated row would
 ## Start-up at overload inside the counted window
 
 The chopped modulator with the resized OTA missed conversion_overload at ss_hot and 0.3 V (0.0208 FS against 0.02, `signoff run signoff/tokeel.toml` before the commit that made this fix), and the ideal loop driven from the circuit's own state gave the same bitstream mean. After reset at 0.3 V the second integrator runs into the swing limit (0.47 V at ss_hot, against 0.64 V before the noise resize), the comparator stays high and y1 walks down by k1 times 0.1 V a cycle for about 30 cycles, so at the 32nd cycle y1 still stood at -0.66 V and its recovery fell inside the counted cycles. mod_dc now runs 48 start cycles before its 192 counted ones.
+
+## Planted Cs1 fault stopped applying
+
+With Cs1 at 1.75 pF the patch of the cs1_unit_slip fault no longer matched ip/sc_network.spice, and the faults check of `signoff run signoff/tokeel.toml` failed with "2 out of 2 hunks FAILED" (the run before 92b15e2). The patch now replaces the 29.4 um unit, and its first lines give the new k1 of 1/14. Patched by hand, model_sndr gave 71.28 dB at tt and 73.01 dB at ss_cold, and the CI run of d45cb1f caught it at three of the four corners, 69.88 dB at ff_hot.
