@@ -82,8 +82,16 @@ test-cosim: cosim $(PYTHON_PACKAGES)
 # Sign-off, one run for each configuration, then the open items
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The leaf configurations take a minute or two in all, so they run beside the long modulator run
+# on the cores that its last benches leave idle, and its report follows theirs.
+LEAF_CONFIGS := $(filter-out signoff/tokeel.toml,$(CONFIGS))
+
 signoff: all $(PYTHON_PACKAGES)
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	mkdir -p $(BUILD)
+	status=0; \
+	signoff run signoff/tokeel.toml > $(BUILD)/signoff-tokeel.log 2>&1 & modulator=$$!; \
+	for config in $(LEAF_CONFIGS); do signoff run -j 2 $$config || status=1; done; \
+	wait $$modulator || status=1; cat $(BUILD)/signoff-tokeel.log; \
 	echo "Open items in signoff/pending:"; cat signoff/pending; exit $$status
 
 test: all $(PYTHON_PACKAGES)
@@ -124,15 +132,25 @@ noise-budget: $(RECORD_PARAMETERS)
 
 records: spectra sndr-vs-level noise-budget
 
-# OTA layout, drawn with the klayout module of the signoff machine, and its picture
+# Leaf layouts, drawn with the klayout module of the signoff machine, and their pictures
+# Every script runs on each make, because the planted layout faults patch a script and then
+# make layout, and each takes a few seconds.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+LAYOUT_CELLS := sc_network ota bias comparator driver
+LAYOUT_SCRIPT_ota := ota
+LAYOUT_SCRIPT_sc_network := network
+LAYOUT_SCRIPT_bias := bias
+LAYOUT_SCRIPT_comparator := comparator
+LAYOUT_SCRIPT_driver := driver
 .PHONY: layout layout-png
 
 layout:
-	$(LAYOUT_PYTHON) layout/ota.py --output $(BUILD)/layout/ota.gds
+	$(foreach cell,$(LAYOUT_CELLS),$(LAYOUT_PYTHON) layout/$(LAYOUT_SCRIPT_$(cell)).py --output $(BUILD)/layout/$(cell).gds &&) true
 
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/render.py $(BUILD)/layout/ota.gds --output doc/ota_layout.png
+	$(LAYOUT_PYTHON) layout/render.py $(foreach cell,$(LAYOUT_CELLS),$(BUILD)/layout/$(cell).gds) \
+		--output doc/layout.png --width 1200 --row-width 520
 
 clean:
 	rm -rf $(BUILD)/cosim $(BUILD)/flow

@@ -20,7 +20,7 @@ rsn sumn_src sumn_in 1k
 * top plate reset, released 8 ns before the strobe
 vrst rst_src 0 pulse(0 {vdd} 4n 2n 2n 200n 250n)
 rrst rst_src rst 1k
-xdrst vdd vss rst rst_en rst_enb driver wn=2 wp=4
+xdrst vdd vss rst rst_en rst_enb driver
 xtrp vdd vss sump_in sump rst_en rst_enb tgate wn=1 wp=1
 xtrn vdd vss sumn_in sumn rst_en rst_enb tgate wn=1 wp=1
 
@@ -33,7 +33,7 @@ cbot vcm vss 24f
 * strobe, 9 ns high as in the fast corner
 vstb stb_src 0 pulse(0 {vdd} 214n 2n 2n 7n 250n)
 rstb stb_src stb 1k
-xdstb vdd vss stb clk clkb driver wn=2 wp=4
+xdstb vdd vss stb clk clkb driver
 * strobe wiring, estimate
 cwclk clk vss 20f
 

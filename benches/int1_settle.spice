@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 bystart ystart 0 v={y_start}
 rystart ystart 0 1meg
 
-.include "../ip/sc_network.spice"
+.include "../ip/wiring.spice"
 
 *** copy s: P1 of 1.92 us, the real phase
 
@@ -35,15 +35,15 @@ vphrs phr_srcs 0 pulse({vdd} 0 {t0+20n} 2n 2n 1 2)
 vph1s ph1_srcs 0 pulse(0 {vdd} {t0+24n} 2n 2n {p1_short} 1)
 vph1ds ph1d_srcs 0 pulse(0 {vdd} {t0+26n} 2n 2n {p1_short} 1)
 rs_ph1s ph1_srcs ph1_ins 1k
-xdrv_ph1s vdd 0 ph1_ins ph1s ph1bs driver wn=2 wp=5
+xdrv_ph1s vdd 0 ph1_ins ph1s ph1bs driver
 rs_ph1ds ph1d_srcs ph1d_ins 1k
-xdrv_ph1ds vdd 0 ph1d_ins ph1ds ph1dbs driver wn=2 wp=5
+xdrv_ph1ds vdd 0 ph1d_ins ph1ds ph1dbs driver
 rs_ph2s ph2_srcs ph2_ins 1k
-xdrv_ph2s vdd 0 ph2_ins ph2s ph2bs driver wn=2 wp=5
+xdrv_ph2s vdd 0 ph2_ins ph2s ph2bs driver
 rs_ph2ds ph2d_srcs ph2d_ins 1k
-xdrv_ph2ds vdd 0 ph2d_ins ph2ds ph2dbs driver wn=2 wp=5
+xdrv_ph2ds vdd 0 ph2d_ins ph2ds ph2dbs driver
 rs_phrs phr_srcs phr_ins 1k
-xdrv_phrs vdd 0 phr_ins phrs phrbs driver wn=2 wp=5
+xdrv_phrs vdd 0 phr_ins phrs phrbs driver
 
 xotas vdd 0 sumns sumps outps outns cmfbs vcms vbps vbpcs vbncs vbns ph1s ph1bs ph2s ph2bs 0 vdd ota
 
@@ -57,6 +57,7 @@ bfixis fixs cmfbs i=(v(fixs)-v(cmfbs))*1u*max(0,1-time/10n)
 xnets vdd 0 sumps sumns outps outns vcms vcms vrefps vrefns vcms vcmis
 + ph1s ph1bs ph1ds ph1dbs ph2s ph2bs ph2ds ph2dbs phrs phrbs phrs phrbs 0 vdd ph1ds ph1dbs
 + addps addns sc_network
+xnets_wiring 0 sumps sumns outps outns node_wiring
 .ic v(xnets.f1ip)=0.5 v(xnets.f1op)={vdd/2+y_start/2}
 .ic v(xnets.f1in)=0.5 v(xnets.f1on)={vdd/2-y_start/2}
 
@@ -82,15 +83,15 @@ vphrx phr_srcx 0 pulse({vdd} 0 {t0+20n} 2n 2n 1 2)
 vph1x ph1_srcx 0 pulse(0 {vdd} {t0+24n} 2n 2n {p1_short} 1)
 vph1dx ph1d_srcx 0 pulse(0 {vdd} {t0+26n} 2n 2n {p1_short} 1)
 rs_ph1x ph1_srcx ph1_inx 1k
-xdrv_ph1x vdd 0 ph1_inx ph1x ph1bx driver wn=2 wp=5
+xdrv_ph1x vdd 0 ph1_inx ph1x ph1bx driver
 rs_ph1dx ph1d_srcx ph1d_inx 1k
-xdrv_ph1dx vdd 0 ph1d_inx ph1dx ph1dbx driver wn=2 wp=5
+xdrv_ph1dx vdd 0 ph1d_inx ph1dx ph1dbx driver
 rs_ph2x ph2_srcx ph2_inx 1k
-xdrv_ph2x vdd 0 ph2_inx ph2x ph2bx driver wn=2 wp=5
+xdrv_ph2x vdd 0 ph2_inx ph2x ph2bx driver
 rs_ph2dx ph2d_srcx ph2d_inx 1k
-xdrv_ph2dx vdd 0 ph2d_inx ph2dx ph2dbx driver wn=2 wp=5
+xdrv_ph2dx vdd 0 ph2d_inx ph2dx ph2dbx driver
 rs_phrx phr_srcx phr_inx 1k
-xdrv_phrx vdd 0 phr_inx phrx phrbx driver wn=2 wp=5
+xdrv_phrx vdd 0 phr_inx phrx phrbx driver
 
 xotax vdd 0 sumnx sumpx outpx outnx cmfbx vcmx vbpx vbpcx vbncx vbnx ph1x ph1bx ph2x ph2bx vdd 0 ota
 
@@ -104,6 +105,7 @@ bfixix fixx cmfbx i=(v(fixx)-v(cmfbx))*1u*max(0,1-time/10n)
 xnetx vdd 0 sumpx sumnx outpx outnx vcmx vcmx vrefpx vrefnx vcmx vcmix
 + ph1x ph1bx ph1dx ph1dbx ph2x ph2bx ph2dx ph2dbx phrx phrbx phrx phrbx 0 vdd ph1dx ph1dbx
 + addpx addnx sc_network
+xnetx_wiring 0 sumpx sumnx outpx outnx node_wiring
 .ic v(xnetx.f1ip)=0.5 v(xnetx.f1op)={vdd/2+y_start/2}
 .ic v(xnetx.f1in)=0.5 v(xnetx.f1on)={vdd/2-y_start/2}
 
@@ -129,15 +131,15 @@ vphrl phr_srcl 0 pulse({vdd} 0 {t0+20n} 2n 2n 1 2)
 vph1l ph1_srcl 0 pulse(0 {vdd} {t0+24n} 2n 2n {p1_long} 1)
 vph1dl ph1d_srcl 0 pulse(0 {vdd} {t0+26n} 2n 2n {p1_long} 1)
 rs_ph1l ph1_srcl ph1_inl 1k
-xdrv_ph1l vdd 0 ph1_inl ph1l ph1bl driver wn=2 wp=5
+xdrv_ph1l vdd 0 ph1_inl ph1l ph1bl driver
 rs_ph1dl ph1d_srcl ph1d_inl 1k
-xdrv_ph1dl vdd 0 ph1d_inl ph1dl ph1dbl driver wn=2 wp=5
+xdrv_ph1dl vdd 0 ph1d_inl ph1dl ph1dbl driver
 rs_ph2l ph2_srcl ph2_inl 1k
-xdrv_ph2l vdd 0 ph2_inl ph2l ph2bl driver wn=2 wp=5
+xdrv_ph2l vdd 0 ph2_inl ph2l ph2bl driver
 rs_ph2dl ph2d_srcl ph2d_inl 1k
-xdrv_ph2dl vdd 0 ph2d_inl ph2dl ph2dbl driver wn=2 wp=5
+xdrv_ph2dl vdd 0 ph2d_inl ph2dl ph2dbl driver
 rs_phrl phr_srcl phr_inl 1k
-xdrv_phrl vdd 0 phr_inl phrl phrbl driver wn=2 wp=5
+xdrv_phrl vdd 0 phr_inl phrl phrbl driver
 
 xotal vdd 0 sumnl sumpl outpl outnl cmfbl vcml vbpl vbpcl vbncl vbnl ph1l ph1bl ph2l ph2bl 0 vdd ota
 
@@ -151,6 +153,7 @@ bfixil fixl cmfbl i=(v(fixl)-v(cmfbl))*1u*max(0,1-time/10n)
 xnetl vdd 0 sumpl sumnl outpl outnl vcml vcml vrefpl vrefnl vcml vcmil
 + ph1l ph1bl ph1dl ph1dbl ph2l ph2bl ph2dl ph2dbl phrl phrbl phrl phrbl 0 vdd ph1dl ph1dbl
 + addpl addnl sc_network
+xnetl_wiring 0 sumpl sumnl outpl outnl node_wiring
 .ic v(xnetl.f1ip)=0.5 v(xnetl.f1op)={vdd/2+y_start/2}
 .ic v(xnetl.f1in)=0.5 v(xnetl.f1on)={vdd/2-y_start/2}
 

@@ -11,6 +11,8 @@ from . import measure, model_params, transient
 START = 48
 COUNTED = 192
 CONDITION_LIMIT = 100
+# cycles of the ideal reference between restarts from the circuit's state
+WINDOW = 32
 MODEL_SEED = 1
 PROBES = ["v(xmod.outp)", "v(xmod.outn)", "v(ph1)", "v(ph2)", "v(dout)", "v(dclk)", "v(chop)"]
 
@@ -39,12 +41,16 @@ def integrator_samples(wave, vdd, cycles):
 
 
 def ideal_reference(vin, y1, y2):
-    """The ideal loop over the counted cycles, from the circuit's own integrator state at the end of the start cycles.
+    """The ideal loop over the counted cycles, restarted from the circuit's own integrator state every WINDOW cycles.
 
     At a rational DC input the loop has several limit cycles, and which one it settles into depends on
-    its state after start-up, so the ideal loop must start where the circuit is to be driven identically.
+    its state, so the ideal loop must start where the circuit is to be driven identically. The ideal
+    loop is also lossless, so over the whole count its y2 can walk along a family of limit cycles that
+    the circuit's finite gain holds it out of, and each window restarts it where the circuit is.
     """
-    return loop.run(np.full(COUNTED, vin), y1_start=y1[START - 1], y2_start=y2[START - 1])
+    runs = [loop.run(np.full(min(WINDOW, START + COUNTED - first), vin), y1_start=y1[first - 1], y2_start=y2[first - 1])
+            for first in range(START, START + COUNTED, WINDOW)]
+    return tuple(np.concatenate(parts) for parts in zip(*runs))
 
 
 def model_reference(vin, y1, y2, parameters, chop=None):

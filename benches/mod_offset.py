@@ -26,13 +26,20 @@ def run_mode(conditions, chopped):
     p1_ends = measure.crossings(wave["time"], wave["v(ph1)"], conditions.vdd / 2, rising=False)[:cycles]
     node = wave["v(xmod.sump)"] - wave["v(xmod.sumn)"]
     summing = measure.sample(wave["time"], node, p1_ends - 2e-9)
-    counted = slice(START, cycles)
-    toggles = np.count_nonzero(np.diff(states[counted]))
-    if chopped and toggles != COUNTED - 1:
-        raise transient.BenchError(f"the chop state changed {toggles} times in {COUNTED} chopped cycles")
-    if not chopped and np.any(states[counted]):
+    check_chop_states(states, chopped)
+    return y1, bits, summing[START:cycles]
+
+
+def check_chop_states(states, chopped):
+    """The chop state of every cycle that the estimate reads, from the one whose y1 it starts from."""
+    read = np.asarray(states[START - 1:START + COUNTED])
+    if len(read) != COUNTED + 1:
+        raise transient.BenchError(f"{len(read)} chop states where the estimate reads {COUNTED + 1}")
+    toggles = np.count_nonzero(np.diff(read))
+    if chopped and toggles != COUNTED:
+        raise transient.BenchError(f"the chop state changed {toggles} times between the {COUNTED + 1} cycles read")
+    if not chopped and np.any(read):
         raise transient.BenchError("the chop state is not zero in the unchopped run")
-    return y1, bits, summing[counted]
 
 
 def main():

@@ -14,13 +14,14 @@ from . import measure, noise_groups, swing, transient
 
 ROOT = transient.ROOT
 DECKS = ROOT / "benches"
-NETWORK = ROOT / "ip" / "sc_network.spice"
 
 # chain taps of rtl/phasegen.sv that bound the reset slot and start each phase
 RESET_START, RESET_END, PHASE_START = 8, 48, 52
 
-# capacitors of the network, by instance name on the positive side (xci1pa, xci1pb, ...)
-CAPACITORS = ("cs1", "ci1", "cs2", "ci2", "ca0", "ca1", "ca2")
+# capacitors of the network on the positive side, by the nets of their top and bottom plates
+PLATES = {("t1p", "b1p"): "cs1", ("f1ip", "f1op"): "ci1", ("t2p", "b2p"): "cs2", ("f2ip", "f2op"): "ci2",
+          ("addp", "a0p"): "ca0", ("addp", "a1p"): "ca1", ("addp", "a2p"): "ca2"}
+CAPACITORS = tuple(PLATES.values())
 
 # OTA noise fit range, where the spectrum is flicker and white noise and nothing else
 NOISE_BAND = (10.0, 100e3)
@@ -75,14 +76,23 @@ def run_deck(conditions, name, path, names, parameters=()):
 
 
 def network_capacitors(text):
-    """Each capacitor of the network on the positive side, as a list of its MIM units' (w, l)."""
+    """Each capacitor of the network on the positive side, as a list of its MIM units' (w, l).
+
+    The units are found by their plates' nets inside the sc_network subcircuit, top plate first,
+    so the same reader serves the extracted cell (devices X0, X1, ...) and the schematic."""
+    block = re.search(r"^\s*\.subckt\s+sc_network\b.*?^\s*\.ends\b", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if block is None:
+        raise transient.BenchError("the netlist has no sc_network subcircuit")
     units = {name: [] for name in CAPACITORS}
-    pattern = re.compile(r"^x(cs1|ci1|cs2|ci2|ca0|ca1|ca2)p[a-z]?\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+"
-                         r"w=([\d.]+)\s+l=([\d.]+)\s*$", re.IGNORECASE)
-    for line in text.splitlines():
-        match = pattern.match(line.strip())
-        if match:
-            units[match.group(1).lower()].append((float(match.group(2)), float(match.group(3))))
+    device = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$", re.IGNORECASE)
+    for line in block.group(0).splitlines():
+        match = device.match(line.strip())
+        if not match or (match.group(1).lower(), match.group(2).lower()) not in PLATES:
+            continue
+        sizes = dict(re.findall(r"\b([wl])\s*=\s*([\d.]+)", match.group(3).lower()))
+        if set(sizes) != {"w", "l"}:
+            raise transient.BenchError(f"a MIM unit of the network has no w and l: {line.strip()}")
+        units[PLATES[match.group(1).lower(), match.group(2).lower()]].append((float(sizes["w"]), float(sizes["l"])))
     if empty := [name for name, found in units.items() if not found]:
         raise transient.BenchError(f"no MIM units found for {', '.join(empty)} in the network")
     return units
@@ -105,7 +115,7 @@ def capacitor_deck(conditions, units):
 
 
 def capacitors(conditions):
-    units = network_capacitors(NETWORK.read_text())
+    units = network_capacitors(conditions.netlist.read_text())
     log = transient.simulate(conditions, "model_capacitors", capacitor_deck(conditions, units))
     values = figures(log, [f"{name}_f" for name in units], "model_capacitors")
     values.update(run_deck(conditions, "model_nodes", DECKS / "model" / "caps.spice", ["cp_f", "c_sum_f"]))

@@ -38,9 +38,10 @@ ccn cinn inn 1n
 * load of P1, the modulator's network with Cs1 on vrefp
 * Its summing nodes stay apart from the OTA inputs, so Ci1 hangs in series with Cs1 and the
 * summing nodes only get a DC path.
-.include "../ip/sc_network.spice"
+.include "../ip/wiring.spice"
 xnet vdd 0 sump sumn outp outn vcm vcm vrefp vrefn vcm vcmi
 + ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b ph2 ph2b ph2 ph2b ph1 ph1b ph2 ph2b addp addn sc_network
+xnet_wiring 0 sump sumn outp outn node_wiring
 rsum_p sump vcmi 1G
 rsum_n sumn vcmi 1G
 

@@ -5,7 +5,6 @@ Switch on-resistance and time constants, output reset and phase driver edges
 .param wn_rin=1 wp_rin=1
 .param wn_fb=4 wp_fb=8
 .param wn_samp=2 wp_samp=4
-.param wn_drv=2 wp_drv=5
 
 .param vcm={vdd/2} vcmi=0.5 dv=0.02
 
@@ -25,7 +24,7 @@ rcmi vcmi_src vcmi 500
 * one phase from the logic, 2 ns edges
 vph phase_src 0 pulse(0 {vdd} 10n 2n 2n 50n 200n)
 rph phase_src phase 1k
-xdrv vddd vss phase en enb driver wn={wn_drv} wp={wp_drv}
+xdrv vddd vss phase en enb driver
 
 * phase wiring across the modulator, estimate
 cwen en vss 50f
@@ -97,7 +96,7 @@ xs5 vdd vss vload vload en enb tgate wn={wn_samp} wp={wp_samp}
 vlevel level 0 dc {vcm} ac 1
 vsample sample_src 0 {vdd}
 rsample sample_src sample 1k
-xdrvs vdd vss sample ens enbs driver wn={wn_drv} wp={wp_drv}
+xdrvs vdd vss sample ens enbs driver
 
 * wn=1 wp=1 on Ca2, which it samples from outp
 rc_n1_p1 level c_n1_p1_ref 500

@@ -76,7 +76,8 @@ def deck(conditions, title, sources, stop, probes, output, step=100e-9, chopped=
     anyway. From 20 to 100 ns it cut a 20-cycle tt run from 33 to 29 s and moved no sample of y1
     or y2 by more than 0.1 mV.
     """
-    for path in (conditions.cosim, ROOT / "ip" / "modulator.spice", ROOT / "benches" / "phasegen.spice"):
+    for path in (conditions.cosim, ROOT / "ip" / "modulator.spice", ROOT / "ip" / "wiring.spice",
+                 ROOT / "benches" / "phasegen.spice"):
         if not path.is_file():
             raise BenchError(f"{path} does not exist" + "; run make first" * (path == conditions.cosim))
     return "\n".join([
@@ -84,12 +85,16 @@ def deck(conditions, title, sources, stop, probes, output, step=100e-9, chopped=
         f'.include "{conditions.header}"',
         f'.include "{conditions.netlist}"',
         f'.include "{ROOT / "ip" / "modulator.spice"}"',
+        f'.include "{ROOT / "ip" / "wiring.spice"}"',
         f'.include "{ROOT / "benches" / "phasegen.spice"}"',
         # d_cosim moves every output by its own delay, 1 ns unless set
         f'.model phasegen_logic d_cosim simulation="{conditions.cosim}" delay=0.1n',
         sources,
         mode_input(chopped),
         "xmod vdd 0 vinp vinn vrefp vrefn vcm vcmi ibias ph1 ph1d ph2 ph2d phr phs phc dacp dacn chop cmp modulator",
+        "* estimated wiring between the modulator's drawn cells",
+        "xwiring_nodes 0 xmod.sump xmod.sumn xmod.outp xmod.outn node_wiring",
+        "xwiring_phases 0 xmod.p1 xmod.p1b xmod.p2 xmod.p2b phase_wiring",
         "xgen vdd 0 clk rst_n chop_en cmp ph1 ph1d ph2 ph2d phr phs phc dacp dacn chop dout dclk phasegen",
         "* logic input load",
         "cclk clk 0 5f",
@@ -187,6 +192,11 @@ def simulate(conditions, name, text):
               if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|Unable to open", line)]
     if done.returncode != 0 or failed:
         raise BenchError(f"ngspice failed on {path.name}: {failed[0] if failed else f'exit code {done.returncode}'}")
+    # ngspice keeps the first of two definitions of a subcircuit, so a schematic included beside
+    # the extracted cell would run in its place as soon as the include order turned.
+    redefined = [line.strip() for line in log.splitlines() if "redefinition of .subckt" in line.lower()]
+    if redefined:
+        raise BenchError(f"{path.name} defines a subcircuit twice: {redefined[0]}")
     return log
 
 

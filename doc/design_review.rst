@@ -283,3 +283,104 @@ with no circuit simulation.
        around the release.
      - ``logic_bench`` and ``logic_reset`` (both modes), and the RTL mutants of
        ``tests/test_logic.py``
+
+Review of the chopped landing
+-----------------------------
+
+The landed chopper, the resized OTA, the model's chop terms and the offset and noise benches
+were read, and three operating points of single blocks were run at ss_cold, ss_hot and ff_hot
+with no transient. No row failed. The findings are repairs for the next step that builds
+something.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The NMOS-only input chopper (W/L 0.5/0.15) is 6.4 kOhm at ss_cold with vcmi at 0.5 V,
+       86 kOhm at 0.7 V and open above about 0.65 V. A DAC step at -6 dBFS takes one summing
+       node to about 0.77 V, and that side of the pair keeps its reset voltage until the loop
+       pulls the node back.
+     - low
+     - Open. A CMOS chopper with an LVT PMOS changes the drawn OTA, and the OTA is kept as
+       signed off while the other leaves are drawn, so that the move from schematic to
+       extracted leaves is measured on one OTA. The comment in ``ip/ota.spice`` now gives
+       the measured figures.
+     - ``int1_settling`` and ``int1_chop_step`` pass at every corner, but int1_settle does
+       not yet run the largest step in the direction that raises a summing node
+   * - 25
+     - The notes put the sinks about 0.1 V above saturation. Operating points give 91 mV at
+       ss_cold, 103 mV at ss_hot and 69 mV at ff_hot (about 40 mV at full steering), with a
+       unit's gm/gds of 40 at ff_hot.
+     - low
+     - The comments in ``ip/ota.spice`` and ``ip/bias.spice`` and the failure note give the
+       measured figures. vbnc was not raised.
+     - ``ota_dc_gain`` at every corner
+   * - 26
+     - mod_offset's estimate starts from y1 of cycle START - 1, but its toggle check read only
+       the counted cycles, so a chopper that missed its toggle between those two cycles
+       passed the check and gave a false offset with the wrong cause.
+     - low
+     - The check reads the chop state of every cycle that the estimate reads, from START - 1
+       to the end.
+     - ``tests/test_mod_offset.py``, with that toggle missing
+
+Review of the macro and third-order plans
+-----------------------------------------
+
+The sections on the drawn macro and the third-order mode in the architecture were read
+against the specification and the landed project, with small numpy checks of the ideal loop
+and no circuit simulation. The claim about subcircuit precedence was checked with a two-line
+ngspice deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - ngspice keeps the first of two definitions of a subcircuit and only warns of the
+       second, so a deck that includes the extraction and then the schematic of the same cell
+       runs the extracted cell only while the include order holds.
+     - medium
+     - No deck, and not ip/modulator.spice, includes the schematic of a cell listed in
+       ``signoff/tokeel.toml``. Every whole-modulator and parameter bench stops when its
+       ngspice log shows a redefined subcircuit.
+     - ``tests/test_cells.py`` (the includes of every deck, and a deck with a subcircuit
+       defined twice)
+   * - 28
+     - The macro and third-order runs would take CI past 30 minutes.
+     - high (an estimate)
+     - Open for those steps. The three leaf configurations of this step add little, and the
+       README gives this step's clean-clone CI time.
+     - the CI time in the README
+   * - 29
+     - ip/sc_network.spice, ip/comparator.spice and ip/modulator.spice held ideal wiring
+       capacitors, on which a drawn cell's LVS fails.
+     - medium
+     - The drawn cells hold kit devices only. The wiring between the leaves that is not
+       drawn yet is estimated in ``ip/wiring.spice`` (node_wiring, phase_wiring), which only
+       the schematic-level benches instantiate beside the cells.
+     - LVS in ``signoff/network.toml`` and ``signoff/comparator.toml``, and
+       ``tests/test_cells.py``
+   * - 30
+     - One delay chain cannot make three slots a cycle for the third-order mode.
+     - medium
+     - Open for the third-order mode, which is not built.
+     - none yet
+   * - 31
+     - The top cell's LVS with the routed phase generator has no place in signoff's analog
+       LVS.
+     - medium
+     - Open for the top cell, which is not built. The core and its leaves are signed off
+       alone.
+     - none yet

@@ -37,8 +37,4 @@ xrp1 qn setp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.49 as=0.49 pd=3.
 xrp2 outn outp qn vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xrn1 outn setp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrn2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* internal wiring, estimate
-cwlp lp vss 2f
-cwln ln vss 2f
 .ends comparator

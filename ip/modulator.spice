@@ -1,19 +1,18 @@
 * Tokeel second-order modulator with one shared OTA
-.include "sc_network.spice"
 
 .subckt modulator vdd vss vinp vinn vrefp vrefn vcm vcmi ibias ph1 ph1d ph2 ph2d phr phs phc dacp dacn chop cmp
 
 * Phase drivers
-xdrv1 vdd vss ph1 p1 p1b driver wn=2 wp=5
-xdrv1d vdd vss ph1d p1d p1db driver wn=2 wp=5
-xdrv2 vdd vss ph2 p2 p2b driver wn=2 wp=5
-xdrv2d vdd vss ph2d p2d p2db driver wn=2 wp=5
-xdrvr vdd vss phr pr prb driver wn=2 wp=5
-xdrvs vdd vss phs ps psb driver wn=2 wp=5
-xdrvc vdd vss phc pc pcb driver wn=2 wp=5
-xdrvdp vdd vss dacp dp dpb driver wn=2 wp=5
-xdrvdn vdd vss dacn dn dnb driver wn=2 wp=5
-xdrvch vdd vss chop ch chb driver wn=2 wp=5
+xdrv1 vdd vss ph1 p1 p1b driver
+xdrv1d vdd vss ph1d p1d p1db driver
+xdrv2 vdd vss ph2 p2 p2b driver
+xdrv2d vdd vss ph2d p2d p2db driver
+xdrvr vdd vss phr pr prb driver
+xdrvs vdd vss phs ps psb driver
+xdrvc vdd vss phc pc pcb driver
+xdrvdp vdd vss dacp dp dpb driver
+xdrvdn vdd vss dacn dn dnb driver
+xdrvch vdd vss chop ch chb driver
 
 * Shared OTA and its bias
 * The positive signal path sums into the OTA's inverting input, so outp rises with vinp.
@@ -30,9 +29,4 @@ xnet vdd vss sump sumn outp outn vinp vinn vrefp vrefn vcm vcmi
 * The adder inverts, so the negative sum node goes to the comparator's positive input.
 xcmp vdd vss addn addp pc cmp cmpb comparator
 
-* Estimated wiring of the phase lines
-cwp1 p1 vss 40f
-cwp1b p1b vss 40f
-cwp2 p2 vss 40f
-cwp2b p2b vss 40f
 .ends modulator

@@ -3,9 +3,11 @@
 
 * input chopper
 * With chop low the network's inp drives the pair's gp (the straight state), with chop high
-* the inputs cross. The node sits at vcmi, so an NMOS alone passes it at every corner, with
-* about 3 kOhm at ss_cold, whose noise is a few percent of the pair's. The state changes only in
-* the reset slot, while both sides are held at vcmi, so the moment when all four conduct does no harm.
+* the inputs cross. Each NMOS is 6.4 kOhm at ss_cold with the node at vcmi, 86 kOhm at 0.7 V and
+* open above about 0.65 V, so a summing node that a large DAC step lifts past that reaches the
+* pair only once the loop has pulled it back, and its noise is 17 % of the pair's. The state
+* changes only in the reset slot, while both sides are held at vcmi, so the moment when all four
+* conduct does no harm.
 xchip inp chopb gp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xchin inn chopb gn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xchxp inp chop gn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -77,8 +79,9 @@ xcasnn on vbnc foldn vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.5
 
 * folding sinks, four 1 uA units a side
 * W/L 0.15 puts them in strong inversion (gm/Id about 8, against 17 for the pair), because
-* the sinks' transconductance set most of the OTA's white noise at W/L 0.5. Their drains sit
-* about 0.1 V above their saturation voltage, set by vbnc. Each side sinks 2.5 uA of top source
+* the sinks' transconductance set most of the OTA's white noise at W/L 0.5. vbnc puts their
+* drains 69 to 103 mV above their saturation voltage (69 mV at ff_hot, about 40 mV there with
+* the tail fully steered), and gm/gds of a unit is 40 at ff_hot. Each side sinks 2.5 uA of top source
 * and half the 3 uA tail, which is exactly four units at the density of their replica in the bias.
 * All of them take their gate from cmfb, which the CMFB holds near vbn, the gate of their
 * replica in the bias. Using every unit gives the most transconductance to the CMFB and so

@@ -89,6 +89,26 @@ def test_rms_ratios_follow_the_circuit_into_another_limit_cycle():
     assert mod_dc.rms_ratios(0.2, y1, y2) == pytest.approx((1.0, 1.0))
 
 
+def test_rms_ratios_restart_the_reference_from_the_circuit_each_window():
+    # A circuit that leaves its limit cycle for another one at a window's start, as a lossy loop can
+    # while the lossless ideal loop walks on, is followed there by the reference.
+    first = mod_dc.START + mod_dc.WINDOW
+    _, y1_a, y2_a = loop.run(np.full(first, 0.2))
+    y1_a[-1], y2_a[-1] = -0.05, -0.025
+    _, y1_b, y2_b = loop.run(np.full(mod_dc.COUNTED - mod_dc.WINDOW, 0.2), y1_start=-0.05, y2_start=-0.025)
+    y1, y2 = np.concatenate([y1_a, y1_b]), np.concatenate([y2_a, y2_b])
+    assert mod_dc.rms_ratios(0.2, y1, y2) == pytest.approx((1.0, 1.0), abs=0.01)
+    _, _, single = loop.run(np.full(mod_dc.COUNTED, 0.2), y1_start=y1[mod_dc.START - 1], y2_start=y2[mod_dc.START - 1])
+    circuit_rms = np.sqrt(np.mean(y2[mod_dc.START:] ** 2))
+    assert circuit_rms / np.sqrt(np.mean(single ** 2)) > 1.2
+
+
+def test_the_reference_covers_the_counted_cycles_in_whole_windows():
+    assert mod_dc.COUNTED % mod_dc.WINDOW == 0
+    bits, y1, y2 = mod_dc.ideal_reference(0.2, *loop.run(np.full(mod_dc.START + mod_dc.COUNTED, 0.2))[1:])
+    assert len(bits) == len(y1) == len(y2) == mod_dc.COUNTED
+
+
 @pytest.mark.parametrize("vin", [-0.3, -0.2, 0.0, 0.2, 0.3])
 def test_rms_ratios_see_a_dead_second_integrator(vin):
     assert mod_dc.rms_ratios(vin, *circuit(vin, k2=0.0))[1] == 0.0

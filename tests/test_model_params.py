@@ -36,6 +36,7 @@ def test_noise_fit_needs_the_band():
 
 
 NETWORK = """\
+.subckt sc_network vdd vss sump sumn
 xcs1p t1p b1p sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xcs1n t1n b1n sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xci1pa f1ip f1op sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
@@ -46,6 +47,7 @@ xca0p addp a0p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xca1pa addp a1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xca2pa addp a2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xca2pb addp a2p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+.ends sc_network
 """
 
 
@@ -57,14 +59,34 @@ def test_network_capacitors_by_unit_and_side():
     assert len(units["ca2"]) == 2
 
 
-def test_network_capacitors_missing_one_fails():
-    text = "\n".join(line for line in NETWORK.splitlines() if not line.startswith("xcs2p"))
+def test_network_capacitors_of_an_extraction_by_their_nets():
+    # Magic names the devices X0, X1, ... and writes l before w. The OTA's own MIM units come
+    # first, outside the network, and must not count.
+    text = ".subckt ota vdd cmfb op\nX1 t1p b1p sky130_fd_pr__cap_mim_m3_1 l=5 w=5\n.ends\n" + NETWORK.replace(
+        "xcs2p t2p b2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03", "X7 t2p b2p sky130_fd_pr__cap_mim_m3_1 l=12 w=11")
+    units = model_params.network_capacitors(text)
+    assert units["cs1"] == [(24.85, 24.85)]
+    assert units["cs2"] == [(11.0, 12.0)]
+
+
+def test_network_capacitor_with_its_plates_swapped_is_not_counted():
+    text = NETWORK.replace("xcs2p t2p b2p", "xcs2p b2p t2p")
     with pytest.raises(transient.BenchError, match="cs2"):
         model_params.network_capacitors(text)
 
 
+def test_network_capacitors_missing_one_or_the_network_fails():
+    text = "\n".join(line for line in NETWORK.splitlines() if not line.startswith("xcs2p"))
+    with pytest.raises(transient.BenchError, match="cs2"):
+        model_params.network_capacitors(text)
+    with pytest.raises(transient.BenchError, match="no sc_network"):
+        model_params.network_capacitors(NETWORK.replace("sc_network", "network"))
+    with pytest.raises(transient.BenchError, match="no w and l"):
+        model_params.network_capacitors(NETWORK.replace("w=11.03 l=11.03", "w=11.03"))
+
+
 def test_the_project_network_has_every_capacitor():
-    units = model_params.network_capacitors(model_params.NETWORK.read_text())
+    units = model_params.network_capacitors((model_params.ROOT / "ip" / "sc_network.spice").read_text())
     assert [len(units[name]) for name in model_params.CAPACITORS] == [1, 2, 1, 4, 1, 2, 8]
 
 

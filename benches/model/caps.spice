@@ -23,9 +23,10 @@ xdrvoff vdd 0 0 off offb driver
 .include "../fixtures.spice"
 xfix outp outn sumn sump cmfb vcm vcmi vbn dc_fixture
 
-.include "../../ip/sc_network.spice"
+.include "../../ip/wiring.spice"
 xnet vdd 0 sump sumn outp outn vcm vcm vrefp vrefn vcm vcmi
 + off offb off offb off offb off offb off offb on onb off offb off offb addp addn sc_network
+xnet_wiring 0 sump sumn outp outn node_wiring
 
 * the comparator on the sum nodes, its strobe low
 xcmp vdd 0 addn addp off cmp cmpb comparator

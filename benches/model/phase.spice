@@ -32,15 +32,15 @@ vphr phr_src 0 pwl(0 {vdd} {t0+20n} {vdd} {t0+22n} 0 {p1_end+2n} 0 {p1_end+4n} {
 vph1 ph1_src 0 pulse(0 {vdd} {t0+24n} 2n 2n {p1_length} 1)
 vph1d ph1d_src 0 pulse(0 {vdd} {t0+26n} 2n 2n {p1_length} 1)
 rs_ph1 ph1_src ph1_in 1k
-xdrv_ph1 vdd 0 ph1_in ph1 ph1b driver wn=2 wp=5
+xdrv_ph1 vdd 0 ph1_in ph1 ph1b driver
 rs_ph1d ph1d_src ph1d_in 1k
-xdrv_ph1d vdd 0 ph1d_in ph1d ph1db driver wn=2 wp=5
+xdrv_ph1d vdd 0 ph1d_in ph1d ph1db driver
 rs_ph2 ph2_src ph2_in 1k
-xdrv_ph2 vdd 0 ph2_in ph2 ph2b driver wn=2 wp=5
+xdrv_ph2 vdd 0 ph2_in ph2 ph2b driver
 rs_ph2d ph2d_src ph2d_in 1k
-xdrv_ph2d vdd 0 ph2d_in ph2d ph2db driver wn=2 wp=5
+xdrv_ph2d vdd 0 ph2d_in ph2d ph2db driver
 rs_phr phr_src phr_in 1k
-xdrv_phr vdd 0 phr_in phr phrb driver wn=2 wp=5
+xdrv_phr vdd 0 phr_in phr phrb driver
 
 xota vdd 0 sumn sump outp outn cmfb vcm vbp vbpc vbnc vbn ph1 ph1b ph2 ph2b 0 vdd ota
 
@@ -49,10 +49,11 @@ bfix fix 0 v=(v(outp)+v(outn))/2-v(vcm)+v(vbn)
 bfixi fix cmfb i=(v(fix)-v(cmfb))*1u*max(0,1-time/10n)
 
 * the modulator's network at zero input, Cs1 on vrefn in P1
-.include "../../ip/sc_network.spice"
+.include "../../ip/wiring.spice"
 xnet vdd 0 sump sumn outp outn vcm vcm vrefp vrefn vcm vcmi
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phr phrb phr phrb 0 vdd ph1d ph1db
 + addp addn sc_network
+xnet_wiring 0 sump sumn outp outn node_wiring
 .ic v(xnet.f1ip)=0.5 v(xnet.f1op)={vdd/2+y_start/2}
 .ic v(xnet.f1in)=0.5 v(xnet.f1on)={vdd/2-y_start/2}
 

@@ -97,11 +97,25 @@ mod_offset runs the whole transistor modulator at 0 V in both modes on each of f
 
 Chopping takes the offset down by a factor of 25 to 180. What is left comes from the charge that the network's own switches inject on the summing nodes, which reaches the integrator in both chop states.
 
-### OTA layout
+### Layout
 
-layout/ota.py draws the OTA with its chopper and its CMFB capacitors and switches in 87.3 by 58.0 um (5065 um2 in `signoff run signoff/ota.toml` on 4fd29a3), clean in Magic's full rules and KLayout's deck, with 94 devices and 18 ports matched by netgen and 618 fF of extracted wiring. The input pair is a common-centroid array of 2 by 4 units with dummy rows and its own well on tail, and the four input chopper switches sit just below it. The tail and top sources share two interdigitated rows that face each other on vbp, the cascodes and sinks are interdigitated pairs, and the output chopper's transmission gates are placed beside the NMOS cascodes. The picture is doc/ota_layout.png (`make layout-png`).
+Every analog block of the modulator is drawn as a leaf cell by its own klayout.db script in layout/, and every bench of signoff/tokeel.toml simulates the netlists that Magic extracts from them (capacitance only). Each leaf has its own configuration of kind analog, which runs Magic's full rules, KLayout's deck, LVS by netgen and one row on that leaf alone at the four corners.
 
-![OTA layout](doc/ota_layout.png)
+| Cell | Size | Area | Extracted wiring | Configuration and row |
+|---|---|---|---|---|
+| ota, with its chopper and CMFB | 87.3 by 58.0 um | 5065 um2 | 618 fF | signoff/ota.toml, DC gain |
+| sc_network, capacitors and transmission gates | 498.5 by 86.4 um | 43070 um2 | 2435 fF | signoff/network.toml, k1 and k2 of each side from an AC deck |
+| bias | 97.7 by 21.8 um | 2132 um2 | 180 fF | signoff/bias.toml, the output currents against their units |
+| comparator, StrongARM and SR latch | 17.7 by 13.2 um | 233 um2 | 35 fF | signoff/comparator.toml, decision with 1 mV |
+| driver, the one phase buffer | 5.5 by 10.6 um | 58 um2 | 12 fF | signoff/comparator.toml, the comparator's strobe |
+
+The OTA's input pair is a common-centroid array of 2 by 4 units with dummy rows and its own well on tail, with the four input chopper switches just below it. The tail and top sources share two interdigitated rows that face each other on vbp, and the output chopper's transmission gates sit beside the NMOS cascodes. In the network the Cs1 and Ci1 units form one row, Ci1 Cs1 Ci1 for each side, mirrored about the axis between the sides and ringed by 3 um dummy strips whose plates are both on vss. Each unit's top plate goes up to the summing-node side and its bottom plate down to the switches. The second integrator's units (Ci2 Ci2 Cs2 Ci2 Ci2) sit outside the ring and the two adders (a2 a2 a2 a2 a1 a0 a1 a2 a2 a2 a2) at one end, next to addp and addn. The 46 transmission gates hang below a metal2 channel in which the summing nodes and outputs take the rows nearest the gates, and the phase lines run along the bottom edge below the vdd and vss wires, so no phase line crosses a signal net. The bias's PMOS source units share one row with dummies on vdd at both ends, and its NMOS reference and copies another with dummies on vss. The comparator's input pair and latch are mirrored about one axis, with the tail on it, dummies at both ends of the pair and the SR latch beside them.
+
+The network is wide and mostly wiring channel, because its gates stand in one row along the capacitors. It takes most of the 0.04 mm2 that the drawn core is planned for, so the core's floorplan will need the network folded, for example each adder in two rows.
+
+The pictures are doc/layout.png (the network on top, then the OTA, bias, comparator and driver, at one scale) and doc/ota_layout.png (`make layout-png`).
+
+![Leaf layouts](doc/layout.png)
 
 The corner crossings that the specification's ranges allow (slow and cold at 1.98 V, fast and hot at 1.62 V, fast and cold at 1.98 V, and passives against transistors) are run by `make crossings`, outside CI, and doc/crossings.md holds their figures.
 
@@ -126,8 +140,8 @@ The corner crossings that the specification's ranges allow (slow and cold at 1.9
 
 | Path | Contents |
 |---|---|
-| ip/ | the blocks as hand-written SPICE subcircuits: ota (with its chopper), bias, comparator, tgate, driver, the switched-capacitor network that loads the OTA (sc_network), and the modulator that connects them |
-| layout/ | the OTA layout script (klayout.db), with its chopper, and the script that renders its picture |
+| ip/ | the blocks as hand-written SPICE subcircuits: ota (with its chopper), bias, comparator, tgate, driver, the switched-capacitor network that loads the OTA (sc_network), the modulator that connects them, and the estimated wiring between the drawn cells (wiring) that only schematic-level benches instantiate |
+| layout/ | one klayout.db script for each drawn cell (ota, network, bias, comparator, driver), their shared drawing primitives (canvas) and the script that renders the pictures |
 | rtl/ | the phase generator in SystemVerilog, its d_cosim wrapper and the delay-cell model generator |
 | flow/ | the phase generator's configuration, constraints and hooks for the stock OpenROAD flow, and its run script |
 | benches/ | ngspice decks of the blocks with their shared fixtures and loop-gain formulas, the decks that give the model its parameters (benches/model/) with the OTA's noise by device group (noise_groups.py), the Python command benches of the whole modulator (mod_dc, mod_offset, startup, power, model_sndr), and the phase generator's logic bench, flow bench and power estimate |
@@ -143,11 +157,11 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 
 ## Use
 
-Convert a DC input on the transistor modulator at typical and print its bitstream mean (bit_mean) and the other mod_dc figures. make first installs the pinned Python packages, builds the d_cosim libraries and draws the OTA:
+Convert a DC input on the transistor modulator at typical and print its bitstream mean (bit_mean) and the other mod_dc figures. make first installs the pinned Python packages, builds the d_cosim libraries and draws the leaf cells:
 
     make convert VIN=0.1
 
-Draw the OTA (build/layout/ota.gds), render its picture, route the phase generator (build/flow), and run the corner crossings:
+Draw the leaf cells (build/layout/ota.gds, sc_network.gds, bias.gds, comparator.gds and driver.gds), render their pictures, route the phase generator (build/flow), and run the corner crossings:
 
     make layout
     make layout-png

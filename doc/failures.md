@@ -128,7 +128,7 @@ Three variants ran model_sndr on the schematic at tt, each with Cs1 at 1.75 pF. 
 
 ## Strong-inversion sinks left in triode by the old cascode bias
 
-With the sinks at W/L 1.5/10, their saturation voltage rose to 0.22 V at tt while vbnc still held the fold nodes at 0.18 V, so the sinks ran in triode. The vbnc diode went from one W/L 0.5/20 device to two in series, which puts the fold nodes 0.27 to 0.36 V above vss over the corners, about 0.09 V above the sinks' saturation voltage. A single 0.42/40 device was tried first and has no model bin in SKY130.
+With the sinks at W/L 1.5/10, their saturation voltage rose to 0.22 V at tt while vbnc still held the fold nodes at 0.18 V, so the sinks ran in triode. The vbnc diode went from one W/L 0.5/20 device to two in series, which puts the fold nodes 0.27 to 0.36 V above vss over the corners. Operating points of the OTA at ss_cold, ss_hot and ff_hot later put the sinks' drains 91, 103 and 69 mV above their saturation voltage (about 40 mV at ff_hot with the tail fully steered), not the 0.09 V that this note first gave. A single 0.42/40 device was tried first and has no model bin in SKY130.
 
 ## Output common mode 7 mV low with the stacked sink replica
 
@@ -153,3 +153,37 @@ The chopped modulator with the resized OTA missed conversion_overload at ss_hot 
 ## Planted Cs1 fault stopped applying
 
 With Cs1 at 1.75 pF the patch of the cs1_unit_slip fault no longer matched ip/sc_network.spice, and the faults check of `signoff run signoff/tokeel.toml` failed with "2 out of 2 hunks FAILED" (the run before 92b15e2). The patch now replaces the 29.4 um unit, and its first lines give the new k1 of 1/14. Patched by hand, model_sndr gave 71.28 dB at tt and 73.01 dB at ss_cold, and the CI run of d45cb1f caught it at three of the four corners, 69.88 dB at ff_hot.
+
+## Bias copies 5 % under their ratio
+
+The first bench of the drawn bias (benches/bias.spice, `signoff run signoff/bias.toml`) gave an OTA source unit 0.467 to 0.478 uA over the corners against its 0.5 uA, and a sink unit 3.8 to 5.4 % low with it. The schematic gives the same to four digits, so the layout is not the cause. The upper unit of each stacked NMOS copy (xmp1 over xmp2) sits above vss, and its body effect takes about 6.5 % from the copy, of which the copy's higher drain gives back 1.5 %. Parallel units in place of the stacks overshoot by 0.5 to 4.7 %, because the copies' drains then sit 0.2 to 0.7 V above the reference's. Every OTA row was designed and met at this level, so the design stays. The bias rows hold what the OTA relies on: the sink unit against twice a source unit within 3 % (0.54 to 1.33 % high over the corners in `signoff run signoff/bias.toml`), and the source unit's level within 10 % (4.4 to 6.6 % low).
+
+## Comparator dummies and latch wiring set its offset
+
+The first drawn comparator had an offset of a few millivolts with no mismatch, so the bench's 1 mV input found no decision. Dummies in the input pair's diffusion shorted onto dp or dn, and Magic gave each shorted dummy's diffusion to its net again, by different amounts on the two sides (3.95 against 3.6 um²), which alone moved the offset by 3.8 mV. The dummies now sit in diffusions of their own on vss. The latch nodes move the offset by about 8 to 15 mV per fF of difference, and lp's bus on the lower level with ln's on the upper gave -2.8 mV. The buses are now twisted and the output inverters mirrored, and a metal3 plate on lp makes up for the 0.11 fF that the one crossing of ln over lp adds. The offset with no mismatch is -0.02 mV at tt, as on the schematic.
+
+## Network rules near the adder and the long PMOS
+
+The first network layout put the adder 1 um from the second integrator's units, so Magic flagged metal3 within 1.34 um of a capm (capm.11) and KLayout capm.2b. Every position now follows from one chain of constants, with 8 um between the two groups. The 16 um PMOS of the output reset and the Ca2 sum switch had a 1 um n-tap at one end, which left the far end 15 um away (LU.3). Each n-tap now runs the full height of its PMOS.
+
+## Summing-node wiring of the drawn network
+
+In the first network layout each device sat at a fixed height under the tallest PMOS and sump took the channel's top row, so ten metal1 wires of about 35 um reached it and it carried 76 fF. Every device now hangs from the channel and sump and the outputs take its lowest rows, which gives 28 fF on each summing node. The negative side's k2 read 0.2517 against 0.2506 on the positive side, because the rows to the adder crossed only the negative side's summing-node wires and the adder's top plate sat 3 um from a Ci2 top-plate wire. Those rows now run on to the cell's edge, so both sides cross the same rows, and the two sides agree to five digits.
+
+## Drawn network leaked y1 in every reset
+
+With the first network layout, int1_settle's static error went from -0.21 % on the schematic to -1.06 % (`signoff sim signoff/tokeel.toml int1_settle --corner tt`), while k1 from the network's AC deck was only 0.22 % low. The output row of the metal2 channel ran between the summing-node row and the Cs1 top-plate row, and the output and summing-node wires rose side by side to the top edge, which put 8.6 fF between sump and outp and 2.2 fF between t1p and outp. The reset shorts that coupling at the start of every phase, and in P1 it takes its charge from Ci1, so about 11.6 fF of 3.66 pF leaked 0.3 % of y1 in each cycle. Dropping those capacitors from the extraction gave back the schematic's figure, and a two-cycle deck showed the loss in each cycle, not only from the bench's start. A vss row now runs on each side of the output row and a vss wire between the output and summing-node wires, which takes the coupling to 0.5 fF and 0.25 fF and the static error to -0.26 %. The new row int1_static_error holds it within 0.5 %.
+
+## Chopped input offset over 50 uV on the drawn leaves
+
+On the drawn leaves mod_offset gives one of its five fixed-seed mismatch samples at tt a chopped offset over the 50 uV of input_offset_chopped, where the schematic leaves gave 9.3 to 16.9 uV. With no mismatch it is 8.0 uV (`signoff sim signoff/tokeel.toml mod_offset --corner tt --samples 0`). The extracted cells are flat, so every device takes a new mismatch draw, and the new samples show a spread of about 30 uV sigma that the earlier five draws did not. Each attempt below ran `signoff sim signoff/tokeel.toml mod_offset --corner tt` on the five samples.
+
+1. The network as first drawn: 2.4 to 87.1 uV. Most of the excess was the leak through the output coupling (see "Drawn network leaked y1 in every reset"), because the incremental estimate assumes a lossless first integrator.
+2. The output row shielded: 4.8 to 53.7 uV (53.7 uV on sample 3), the figure that stands.
+3. The feedback switch of Ci1 on the summing-node side (a W 4/8 transmission gate) carries the largest channel charge that reaches Ci1's floating plate. Turning its PMOS off in sample 3's extracted netlist, with every draw kept, took that sample from 53.7 to 19.7 uV, and turning off every PMOS on the summing-node side gave 22.1 uV. Drawn as an NMOS alone, which passes vcmi at every corner, the switch changed the later devices' draws, and the five samples gave 6.1 to 56.5 uV, so the switch was put back.
+
+Several switches of similar size touch the summing nodes and Ci1's plates, so no single one sets the spread. The next steps are half-size dummy switches on the Ci1 feedback switches, which cancel the channel charge that reaches the floating plate, and a mismatch sweep of more samples to set the design's sigma. The row stands in signoff/pending.
+
+## y2 rms ratio read the lossless loop's drift
+
+On the drawn leaves (`signoff run signoff/tokeel.toml` before this fix) y2_rms_ratio gave 0.513 at ss_cold and -0.2 V and 0.507 at ss_hot and 0.2 V. The circuit's bits matched the ideal loop's cycle for cycle at first, and k1 and k2 from the step regression stayed within 0.3 % of 1/2 and 1/4, but over the 192 counted cycles the ideal loop's y2 walked to a mean of 24 mV and an rms of 56 mV while the circuit's stayed at -3.5 and 28 mV. The ideal loop is lossless, so at a rational input its y2 can move along a family of limit cycles with the same bits, and the circuit's finite gain holds it out of that walk. The reference now restarts from the circuit's own y1 and y2 every 32 cycles. On the waveforms of that run every y1 and y2 ratio then lies between 0.83 and 1.13, and the tests of a dead second integrator and of wrong adder weights still fail as before.
