@@ -38,86 +38,89 @@ The first stage is chopped. Switches at the OTA's input and output terminals, in
 
 ## Results
 
-Only SIGNOFF PASS is signed off. `signoff run signoff/tokeel.toml` ends with SIGNOFF PASS (47 of 47 rows, and the four planted faults caught), and signoff/ota.toml, the drawn OTA with its chopper on its own, ends with SIGNOFF PASS too. signoff/pending, which CI prints, holds only the project's own listed test miss.
+Only SIGNOFF PASS is signed off. The four leaf configurations (signoff/ota.toml, network.toml, bias.toml and comparator.toml, each a drawn cell on its own) end with SIGNOFF PASS. `signoff run signoff/tokeel.toml` ends with SIGNOFF OPEN: 47 of its 48 rows are met and its four planted faults are caught, and the chopped input offset row (53.7 uV on one of five mismatch samples against 50 uV) stands open in signoff/pending, which CI prints. So the modulator is not signed off on its drawn leaves. doc/failures.md gives the three attempts at that row.
 
-Each figure below is the worst of its row over the corners (tt, ss_cold, ss_hot, ff_hot), from `signoff run signoff/tokeel.toml` on commit 92b15e2 (the clean-clone CI run of d45cb1f gave every row the same value), with the modulator in its default chopped mode. Every bench that holds the OTA simulates the netlist that Magic extracted from its layout (capacitance only). The bias, comparator, switches, drivers and capacitor network are not drawn, so they are simulated from their schematics, with estimated junction areas and wire loads. SNDR and in-band noise are figures of the loop model (model/) on block parameters that model_sndr simulates at each corner on those netlists. doc/datasheet.md gives the minimum, typical and maximum of each. The column "Before" gives the worst figure of the unchopped design with the first OTA, from the clean-clone CI run of d1732c3, for the rows that moved.
+Each figure below is the worst of its row over the corners (tt, ss_cold, ss_hot, ff_hot), from the clean-clone CI run of e4cf135, with the modulator in its default chopped mode. Every bench simulates the netlists that Magic extracted from the drawn OTA, network, bias, comparator and drivers (capacitance only). Only the wiring between those cells is still estimated (ip/wiring.spice), since they are not yet assembled. signoff prints "met on the schematic" for the locked rows that name no drawn cell, but their benches too simulate the extracted cells. SNDR and in-band noise are figures of the loop model (model/) on block parameters that model_sndr simulates at each corner on those netlists. doc/datasheet.md gives the minimum, typical and maximum of each. The column "Schematic leaves" gives the worst figure with only the OTA drawn, from `signoff run signoff/tokeel.toml` on 92b15e2, for the rows that moved.
 
-| Row | Limit | Worst | Where | Before | Source |
+| Row | Limit | Worst | Where | Schematic leaves | Source |
 |---|---|---|---|---|---|
-| SNDR at -6 dBFS in the 1 kHz band | at least 72 dB | 77.87 dB | ff_hot | 74.91 dB | model, extracted OTA |
-| Supply current at typical | at most 25 uA | 11.56 uA | tt | 11.46 uA | transistors 10.58 uA and phase generator 0.98 uA (flow estimate) |
-| First-integrator settling error | at most 0.1 % | 0.0039 % | ss_hot | 0.00025 % | extracted OTA |
-| OTA phase margin, integrator 1 | at least 55 deg | 89.08 deg | ff_hot | 86.99 deg | extracted OTA |
-| OTA DC gain | at least 60 dB | 66.67 dB | ss_hot | 65.87 dB | extracted OTA |
-| OTA offset sigma, 30 samples | at most 4 mV | 2.38 mV | tt | 2.34 mV | extracted OTA |
-| Model agreement at -0.2, 0 and 0.2 V | at most 0.02 FS | 0.0104 FS | tt, -0.2 V | 0.0104 FS | transistors against the model |
-| Integrator swing margin | at least 0 V | 0.164 V | ss_hot, 0 V | 0.356 V | transistors |
-| Conversion at -0.2, 0 and 0.2 V, typical and every corner | at most 0.02 FS | 0.0104 FS (0 at tt) | ss_hot, 0 V | 0 FS | transistors |
-| CMFB loop phase margin | at least 45 deg | 96.36 deg | ss_cold | 95.07 deg | extracted OTA |
-| Start-up | at most 100 us | 31.45 us | every corner | 37.31 us | transistors |
+| SNDR at -6 dBFS in the 1 kHz band | at least 72 dB | 77.87 dB | ff_hot | | model, extracted cells |
+| Supply current at typical | at most 25 uA | 11.90 uA | tt | 11.56 uA | transistors 10.92 uA and phase generator 0.98 uA (flow estimate) |
+| First-integrator settling error | at most 0.1 % | 0.0157 % | ss_hot | 0.0039 % | extracted cells |
+| OTA phase margin, integrator 1 | at least 55 deg | 89.19 deg | ff_hot | 89.08 deg | extracted cells |
+| OTA DC gain | at least 60 dB | 66.67 dB | ss_hot | | extracted cells |
+| OTA offset sigma, 30 samples | at most 4 mV | 2.38 mV | tt | | extracted cells |
+| Model agreement at -0.2, 0 and 0.2 V | at most 0.02 FS | 0.0104 FS | ss_cold, 0.2 V | 0.0104 FS at tt, -0.2 V | transistors against the model |
+| Integrator swing margin | at least 0 V | 0.163 V | ss_hot, -0.2 V | 0.164 V | transistors |
+| Conversion at -0.2, 0 and 0.2 V, typical and every corner | at most 0.02 FS | 0 FS | every corner | 0.0104 FS | transistors |
+| CMFB loop phase margin | at least 45 deg | 96.30 deg | ss_cold | 96.36 deg | extracted cells |
+| Start-up | at most 100 us | 31.45 us | every corner | | transistors |
 | Phase generator bench failures and unknown outputs after reset | 0 | 0 and 0 | tt delays | | RTL in Icarus |
 | Phase generator setup and hold slack, slow and fast | at least 0 ns | 1459 ns and 0.227 ns | fast (hold) | | routed, OpenSTA |
 | Routing violations | 0 | 0 | | | routed |
-| SNDR at typical (stretch) | at least 78 dB | 78.70 dB, met | tt | 75.77 dB, missed | model |
-| Supply current (stretch) | at most 12 uA | 11.56 uA | tt | 11.46 uA | |
-| In-band noise estimate (stretch) | at most 35.4 uV | 18.12 uV | ff_hot | 25.47 uV | model, from .noise and kT/C |
+| SNDR at typical (stretch) | at least 78 dB | 78.42 dB, met | tt | 78.70 dB | model |
+| Supply current (stretch) | at most 12 uA | 11.90 uA, met | tt | 11.56 uA | |
+| In-band noise estimate (stretch) | at most 35.4 uV | 18.13 uV | ff_hot | 18.12 uV | model, from .noise and kT/C |
 | SNDR at every corner (project) | at least 76 dB | 77.87 dB | ff_hot | | model |
-| SNDR with 5 mismatch samples (project) | at least 72 dB | 78.06 dB and 77.71 dB | tt and ff_hot | 75.43 dB at tt | model |
-| Input offset at 0 V, chopped, 5 mismatch samples (project) | at most 50 uV | 16.9 uV | tt | | transistors |
+| SNDR with 5 mismatch samples (project) | at least 72 dB | 78.44 dB and 77.64 dB | tt and ff_hot | 78.06 dB and 77.71 dB | model |
+| Input offset at 0 V, chopped, 5 mismatch samples (project) | at most 50 uV | 53.7 uV, open | tt, sample 3 | 16.9 uV | transistors |
 | Conversion at 0 V, unchopped (project) | at most 0.02 FS | 0 FS | tt | | transistors |
-| Integrator step with the chopper crossed (project) | at most 0.5 % | 0.0003 % | ff_hot | | extracted OTA |
-| OTA tail source-drain voltage (project) | at least 0.15 V | 0.477 V | ss_cold | 0.478 V | extracted OTA |
-| OTA phase margin, integrator 2 (project) | at least 45 deg | 86.98 deg | ff_hot | 84.38 deg | extracted OTA |
-| y1 and y2 rms over the ideal loop (project) | 0.7 to 1.4 | 0.898 and 0.817 | ff_hot, 0.2 V | 0.963 and 0.888 | transistors |
-| k1 and k2 from the integrator steps (project) | 1/2 and 1/4 within 2 % | 0.4996 and 0.2497 | ff_hot and tt | 0.4996 and 0.2496 | transistors |
-| Previous bit's share of a y1 step (project) | at most 0.01 | 1.0e-4 | ff_hot, -0.2 V | 2.5e-5 | transistors |
-| Swing margin and conversion at ±0.3 V (project) | at least 0 V, at most 0.02 FS | 0.243 V and 0 FS | ss_hot | 0.375 V and 0.0104 FS | transistors |
-| y1 and y2 rms ratios at ±0.3 V (project) | 0.7 to 1.4 | 1.011 and 1.175 | ss_hot | 0.999 and 1.003 | transistors |
-| OTA output common-mode error, 30 samples (project) | at most 20 mV | 6.76 mV | tt | 5.55 mV | extracted OTA |
-| Comparator decision with 1 mV (project) | at most 4.5 ns | 3.10 ns | ss_cold | | schematic |
-| Comparator offset sigma, 30 samples (project) | at most 15 mV | 13.65 mV | tt | | schematic |
-| OTA output reset time constant (project) | 2 ns at tt and ff_hot, 5 ns at ss | 0.34 ns and 2.14 ns | tt, ss_cold | | schematic |
-| Largest sampling time constant (project) | at most 50 ns | 31.85 ns | ss_cold | 24.98 ns | schematic, Cs1 of 1.75 pF |
-| Delay cells kept, reset slot and gaps of the routed phase generator (project) | 0 missing, 12 ns, 1 ns | 0, 13.71 ns, 1.39 ns | fast Liberty | 0, 13.70 ns, 1.40 ns | routed, OpenSTA |
+| Integrator step with the chopper crossed (project) | at most 0.5 % | 0.0003 % | ff_hot | | extracted cells |
+| First-integrator static error (project) | -0.5 to 0.5 % | -0.335 % | ss_hot | -0.21 % at tt | extracted cells |
+| OTA tail source-drain voltage (project) | at least 0.15 V | 0.477 V | ss_cold | | extracted cells |
+| OTA phase margin, integrator 2 (project) | at least 45 deg | 87.62 deg | ff_hot | 86.98 deg | extracted cells |
+| y1 and y2 rms over the ideal loop (project) | 0.7 to 1.4 | 0.947 and 0.834 | tt, 0.2 V | 0.898 and 0.817 | transistors |
+| k1 and k2 from the integrator steps (project) | 1/2 and 1/4 within 2 % | 0.4998 and 0.2476 | ss_hot and ss_cold | 0.4996 and 0.2497 | transistors |
+| Previous bit's share of a y1 step (project) | at most 0.01 | 8.8e-4 | ff_hot, -0.2 V | 1.0e-4 | transistors |
+| Swing margin and conversion at +-0.3 V (project) | at least 0 V, at most 0.02 FS | 0.218 V and 0 FS | ss_hot | 0.243 V and 0 FS | transistors |
+| y1 and y2 rms ratios at +-0.3 V (project) | 0.7 to 1.4 | 1.029 and 1.126 | ss_hot | 1.011 and 1.175 | transistors |
+| OTA output common-mode error, 30 samples (project) | at most 20 mV | 4.94 mV | tt | 6.76 mV | extracted cells |
+| Comparator decision with 1 mV (project) | at most 4.5 ns | 4.07 ns | ss_cold | 3.10 ns | extracted comparator and driver |
+| Comparator offset sigma, 30 samples (project) | at most 15 mV | 14.63 mV | tt | 13.65 mV | extracted comparator |
+| OTA output reset time constant (project) | 2 ns at tt and ff_hot, 5 ns at ss | 0.34 ns and 2.14 ns | tt, ss_cold | | switch schematic, extracted driver |
+| Largest sampling time constant (project) | at most 50 ns | 31.85 ns | ss_cold | | switch schematic, extracted driver |
+| Delay cells kept, reset slot and gaps of the routed phase generator (project) | 0 missing, 12 ns, 1 ns | 0, 13.71 ns, 1.39 ns | fast Liberty | | routed, OpenSTA |
 | Chop edge after the start and before the end of R1, routed (project) | at least 2 ns and 5 ns | 7.29 ns and 6.82 ns | fast Liberty | | routed, OpenSTA |
 
-The conversion and agreement figures are multiples of 1/96, the step of a bitstream mean over the 192 counted cycles of mod_dc. The planted faults are caught: a standard-threshold input pair leaves the OTA's output common mode 18 mV off vcm at ss_cold, so ota_ac prints no tail headroom there and the row fails, Cs1 instanced with the second integrator's capacitor unit takes the model's SNDR to 69.9 dB at ff_hot and under 72 dB at three of the four corners, the output chopper's crossed gates drawn on the straight terminals move the crossed integrator step by 999 to 1162 %, a reset slot that ends after the phase starts fails the logic bench, and a pair drain drawn on the wrong fold node fails LVS in signoff/ota.toml.
+The conversion and agreement figures are multiples of 1/96, the step of a bitstream mean over the 192 counted cycles of mod_dc. Mismatch samples draw anew for every device of a flat extracted cell, so the mismatch rows (the offsets, the common-mode error and the SNDR with offsets) ran on other draws than the schematic figures. The rms ratios now restart the ideal loop from the circuit's state every 32 cycles (doc/failures.md, "y2 rms ratio read the lossless loop's drift"). The switches bench still runs the transmission gate at each of its sizes from the schematic, with the drawn driver, because the gates come in six sizes and one extracted netlist would replace every instance. The network's own gates are simulated from its extraction in every other bench.
+
+The planted faults are caught: a standard-threshold input pair leaves the OTA's output common mode off vcm at ss_cold, so ota_ac prints no tail headroom there and the row fails, Cs1 drawn and netlisted with the second integrator's capacitor unit takes the model's SNDR to 69.5 dB at ff_hot and under 72 dB at three of the four corners, the output chopper's crossed gates drawn on the straight terminals move the crossed integrator step by 996 to 1160 %, and a reset slot that ends after the phase starts fails the logic bench. Two layout faults fail LVS: a pair drain drawn on the wrong fold node in signoff/ota.toml, and an inner Ci1 unit of each side drawn with its plates swapped in signoff/network.toml.
 
 ### Offset in both modes
 
-mod_offset runs the whole transistor modulator at 0 V in both modes on each of five fixed-seed mismatch samples at tt, and reads the input by the state-corrected mean of an incremental converter over 64 counted cycles. The unchopped offset matches the OTA's own offset times (1 + Cp/Cs1), where the OTA's offset is taken, in the same run, as the mean voltage across its summing nodes at the end of each P1.
+mod_offset runs the whole transistor modulator at 0 V in both modes on each of five fixed-seed mismatch samples at tt, and reads the input by the state-corrected mean of an incremental converter over 64 counted cycles. The unchopped offset matches the OTA's own offset times (1 + Cp/Cs1), where the OTA's offset is taken, in the same run, as the mean voltage across its summing nodes at the end of each P1 (clean-clone CI run of e4cf135).
 
 | Sample | Chopped | Unchopped | OTA input times (1 + Cp/Cs1) |
 |---|---|---|---|
-| 1 | -9.3 uV | -230.8 uV | -223.1 uV |
-| 2 | 12.4 uV | -1715.4 uV | -1718.9 uV |
-| 3 | -16.9 uV | 3022.9 uV | 3011.9 uV |
-| 4 | -15.7 uV | -833.5 uV | -815.6 uV |
-| 5 | -11.6 uV | 543.2 uV | 551.4 uV |
+| 1 | -10.0 uV | 3523.5 uV | 3535.4 uV |
+| 2 | -4.8 uV | 1961.5 uV | 1960.9 uV |
+| 3 | 53.7 uV | 1469.8 uV | 1416.9 uV |
+| 4 | -27.7 uV | 1674.6 uV | 1724.1 uV |
+| 5 | 20.9 uV | -6611.1 uV | -6565.9 uV |
 
-Chopping takes the offset down by a factor of 25 to 180. What is left comes from the charge that the network's own switches inject on the summing nodes, which reaches the integrator in both chop states.
+Chopping takes the offset down by a factor of 27 to 410. What is left comes from the charge that the network's own switches leave on the summing nodes and on Ci1's plates, which reaches the integrator in both chop states. With no mismatch it is 8.0 uV, and on these draws its spread is about 30 uV sigma, so sample 3 is over the 50 uV row.
 
 ### Layout
 
-Every analog block of the modulator is drawn as a leaf cell by its own klayout.db script in layout/, and every bench of signoff/tokeel.toml simulates the netlists that Magic extracts from them (capacitance only). Each leaf has its own configuration of kind analog, which runs Magic's full rules, KLayout's deck, LVS by netgen and one row on that leaf alone at the four corners.
+Every analog block of the modulator is drawn as a leaf cell by its own klayout.db script in layout/, and every bench of signoff/tokeel.toml simulates the netlists that Magic extracts from them (capacitance only). Each leaf has its own configuration of kind analog, which runs Magic's full rules, KLayout's deck, LVS by netgen and one row on that leaf alone at the four corners. The sizes, areas and wiring below are from the clean-clone CI run of e4cf135.
 
 | Cell | Size | Area | Extracted wiring | Configuration and row |
 |---|---|---|---|---|
 | ota, with its chopper and CMFB | 87.3 by 58.0 um | 5065 um2 | 618 fF | signoff/ota.toml, DC gain |
-| sc_network, capacitors and transmission gates | 498.5 by 86.4 um | 43070 um2 | 2435 fF | signoff/network.toml, k1 and k2 of each side from an AC deck |
+| sc_network, capacitors and transmission gates | 498.5 by 93.6 um | 46660 um2 | 2452 fF | signoff/network.toml, k1 and k2 of each side from an AC deck |
 | bias | 97.7 by 21.8 um | 2132 um2 | 180 fF | signoff/bias.toml, the output currents against their units |
 | comparator, StrongARM and SR latch | 17.7 by 13.2 um | 233 um2 | 35 fF | signoff/comparator.toml, decision with 1 mV |
 | driver, the one phase buffer | 5.5 by 10.6 um | 58 um2 | 12 fF | signoff/comparator.toml, the comparator's strobe |
 
 The OTA's input pair is a common-centroid array of 2 by 4 units with dummy rows and its own well on tail, with the four input chopper switches just below it. The tail and top sources share two interdigitated rows that face each other on vbp, and the output chopper's transmission gates sit beside the NMOS cascodes. In the network the Cs1 and Ci1 units form one row, Ci1 Cs1 Ci1 for each side, mirrored about the axis between the sides and ringed by 3 um dummy strips whose plates are both on vss. Each unit's top plate goes up to the summing-node side and its bottom plate down to the switches. The second integrator's units (Ci2 Ci2 Cs2 Ci2 Ci2) sit outside the ring and the two adders (a2 a2 a2 a2 a1 a0 a1 a2 a2 a2 a2) at one end, next to addp and addn. The 46 transmission gates hang below a metal2 channel in which the summing nodes and outputs take the rows nearest the gates, and the phase lines run along the bottom edge below the vdd and vss wires, so no phase line crosses a signal net. The bias's PMOS source units share one row with dummies on vdd at both ends, and its NMOS reference and copies another with dummies on vss. The comparator's input pair and latch are mirrored about one axis, with the tail on it, dummies at both ends of the pair and the SR latch beside them.
 
-The network is wide and mostly wiring channel, because its gates stand in one row along the capacitors. It takes most of the 0.04 mm2 that the drawn core is planned for, so the core's floorplan will need the network folded, for example each adder in two rows.
+The network is wide and mostly wiring channel, because its gates stand in one row along the capacitors. It alone is larger than the 0.04 mm2 that the drawn core is planned for, so the network must be folded before the leaves are assembled, for example with the gates and each adder in two rows.
 
 The pictures are doc/layout.png (the network on top, then the OTA, bias, comparator and driver, at one scale) and doc/ota_layout.png (`make layout-png`).
 
 ![Leaf layouts](doc/layout.png)
 
-The corner crossings that the specification's ranges allow (slow and cold at 1.98 V, fast and hot at 1.62 V, fast and cold at 1.98 V, and passives against transistors) are run by `make crossings`, outside CI, and doc/crossings.md holds their figures.
+The corner crossings that the specification's ranges allow (slow and cold at 1.98 V, fast and hot at 1.62 V, fast and cold at 1.98 V, and passives against transistors) are run by `make crossings`, outside CI, and doc/crossings.md holds their figures. Those figures come from the run before the network, bias, comparator and drivers were drawn, and the crossings have not been run again on the drawn cells, although crossings/tokeel_crossings.toml now lists their layouts.
 
 ## Ports
 
@@ -144,9 +147,9 @@ The corner crossings that the specification's ranges allow (slow and cold at 1.9
 | layout/ | one klayout.db script for each drawn cell (ota, network, bias, comparator, driver), their shared drawing primitives (canvas) and the script that renders the pictures |
 | rtl/ | the phase generator in SystemVerilog, its d_cosim wrapper and the delay-cell model generator |
 | flow/ | the phase generator's configuration, constraints and hooks for the stock OpenROAD flow, and its run script |
-| benches/ | ngspice decks of the blocks with their shared fixtures and loop-gain formulas, the decks that give the model its parameters (benches/model/) with the OTA's noise by device group (noise_groups.py), the Python command benches of the whole modulator (mod_dc, mod_offset, startup, power, model_sndr), and the phase generator's logic bench, flow bench and power estimate |
+| benches/ | ngspice decks of the blocks with their shared fixtures and loop-gain formulas (among them the bias's output currents and the network's k1 and k2), the decks that give the model its parameters (benches/model/) with the OTA's noise by device group (noise_groups.py), the Python command benches of the whole modulator (mod_dc, mod_offset, startup, power, model_sndr), and the phase generator's logic bench, flow bench and power estimate |
 | model/ | the ideal loop equations, the modulator model with its noise and errors, the sinc3 decimator, the SNDR code and the long records |
-| signoff/ | the sign-off configurations (tokeel.toml, and ota.toml for the drawn OTA), the locked limits and the list of open items |
+| signoff/ | the sign-off configurations (tokeel.toml for the modulator, and ota.toml, network.toml, bias.toml and comparator.toml for the drawn leaves on their own), the locked limits and the list of open items |
 | crossings/ | the configuration of the corner crossings and their phase-generator slot bench |
 | tests/ | pytest suite, planted faults (tests/faults/) and test inputs (tests/cases/) |
 | doc/ | datasheet, design review, design failures, corner crossings, the long records of the model and the plots |
@@ -176,4 +179,4 @@ Run the tests and the sign-off, as CI does:
 
     .ci/run
 
-`.ci/run` checks the machine's tools and calls `make test`, which installs the pinned Python packages, builds the d_cosim libraries, the OTA layout and the routed phase generator, runs the pytest suite, runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. On a clean clone of commit d45cb1f with an empty HOME it took 25.2 minutes on 8 cores and 157.8 CPU-minutes of user time (`time .ci/run`), with 315 tests passed and 2 expected failures, and both configurations ended SIGNOFF PASS with the figures above, each the same as in the run of 92b15e2. The sign-off of signoff/tokeel.toml took 20.4 minutes for its rows and 2.3 minutes for its four planted faults. Its 15 mod_dc runs (48 start and 192 counted cycles) take most of the time, each first simulating the model's parameters, and its five mod_offset runs simulate the modulator twice, once in each mode. The run was not repeated on 2 cores, where the same CPU time would take about 80 minutes.
+`.ci/run` checks the machine's tools and calls `make test`, which installs the pinned Python packages, builds the d_cosim libraries, the leaf layouts and the routed phase generator, runs the pytest suite, runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. The four leaf configurations run one after another beside the modulator's, on the cores that its last benches leave idle. On a clean clone of commit e4cf135 with an empty HOME it took 28.6 minutes on 8 cores and 180.5 CPU-minutes of user time (`time .ci/run`), with 346 tests passed and 2 expected failures, the four leaf configurations ended SIGNOFF PASS and signoff/tokeel.toml SIGNOFF OPEN, with the figures above. The rows of signoff/tokeel.toml took 22.3 minutes and its four planted faults 4.1 minutes. Its 15 mod_dc runs (48 start and 192 counted cycles) take most of the time, each first simulating the model's parameters, and its five mod_offset runs simulate the modulator twice, once in each mode. The extracted network made each whole-modulator run slower than on the schematic (20.4 minutes for the rows before). The run was not repeated on 2 cores, where the same CPU time would take about 90 minutes.

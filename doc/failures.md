@@ -156,7 +156,7 @@ With Cs1 at 1.75 pF the patch of the cs1_unit_slip fault no longer matched ip/sc
 
 ## Bias copies 5 % under their ratio
 
-The first bench of the drawn bias (benches/bias.spice, `signoff run signoff/bias.toml`) gave an OTA source unit 0.467 to 0.478 uA over the corners against its 0.5 uA, and a sink unit 3.8 to 5.4 % low with it. The schematic gives the same to four digits, so the layout is not the cause. The upper unit of each stacked NMOS copy (xmp1 over xmp2) sits above vss, and its body effect takes about 6.5 % from the copy, of which the copy's higher drain gives back 1.5 %. Parallel units in place of the stacks overshoot by 0.5 to 4.7 %, because the copies' drains then sit 0.2 to 0.7 V above the reference's. Every OTA row was designed and met at this level, so the design stays. The bias rows hold what the OTA relies on: the sink unit against twice a source unit within 3 % (0.54 to 1.33 % high over the corners in `signoff run signoff/bias.toml`), and the source unit's level within 10 % (4.4 to 6.6 % low).
+The first bench of the drawn bias (benches/bias.spice, `signoff run signoff/bias.toml`) gave an OTA source unit 0.467 to 0.478 uA over the corners against its 0.5 uA, and a sink unit 3.8 to 5.4 % low with it. The schematic gives the same to four digits, so the layout is not the cause. The upper unit of each stacked NMOS copy (xmp1 over xmp2) sits above vss, and its body effect takes about 6.5 % from the copy, of which the copy's higher drain gives back 1.5 %. Parallel units in place of the stacks overshoot by 0.5 to 4.7 %, because the copies' drains then sit 0.2 to 0.7 V above the reference's. Every OTA row was designed and met at this level, so the design stays. The bias rows hold what the OTA relies on: the sink unit against twice a source unit within 3 % (0.54 to 1.33 % high over the corners in the clean-clone CI run of e4cf135), and the source unit's level within 10 % (4.4 to 6.6 % low).
 
 ## Comparator dummies and latch wiring set its offset
 
@@ -168,7 +168,7 @@ The first network layout put the adder 1 um from the second integrator's units, 
 
 ## Summing-node wiring of the drawn network
 
-In the first network layout each device sat at a fixed height under the tallest PMOS and sump took the channel's top row, so ten metal1 wires of about 35 um reached it and it carried 76 fF. Every device now hangs from the channel and sump and the outputs take its lowest rows, which gives 28 fF on each summing node. The negative side's k2 read 0.2517 against 0.2506 on the positive side, because the rows to the adder crossed only the negative side's summing-node wires and the adder's top plate sat 3 um from a Ci2 top-plate wire. Those rows now run on to the cell's edge, so both sides cross the same rows, and the two sides agree to five digits.
+In the first network layout each device sat at a fixed height under the tallest PMOS and sump took the channel's top row, so ten metal1 wires of about 35 um reached it and it carried 76 fF. Every device now hangs from the channel and sump and the outputs take its lowest rows, which gave 28 fF on each summing node (32 fF once the vss shields of the next note went in). The negative side's k2 read 0.2517 against 0.2506 on the positive side, because the rows to the adder crossed only the negative side's summing-node wires and the adder's top plate sat 3 um from a Ci2 top-plate wire. Those rows now run on to the cell's edge, so both sides cross the same rows, and the two sides agree to five digits.
 
 ## Drawn network leaked y1 in every reset
 
