@@ -132,6 +132,16 @@ noise-budget: $(RECORD_PARAMETERS)
 
 records: spectra sndr-vs-level noise-budget
 
+# Input offset of the transistor modulator over more mismatch samples than the sign-off's five,
+# outside CI
+OFFSET_SAMPLES ?= 20
+.PHONY: offset-sweep
+
+offset-sweep: all $(PYTHON_PACKAGES)
+	rm -rf $(BUILD)/offset-sweep
+	signoff sim signoff/tokeel.toml mod_offset --corner tt --samples $(OFFSET_SAMPLES) --out $(BUILD)/offset-sweep
+	$(PYTHON) -m benches.offset_record $(BUILD)/offset-sweep/spec/mod_offset --output doc/records/offset_sweep.md
+
 # Leaf layouts, drawn with the klayout module of the signoff machine, and their pictures
 # Every script runs on each make, because the planted layout faults patch a script and then
 # make layout, and each takes a few seconds.

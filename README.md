@@ -98,7 +98,7 @@ mod_offset runs the whole transistor modulator at 0 V in both modes on each of f
 | 4 | -27.7 uV | 1674.6 uV | 1724.1 uV |
 | 5 | 20.9 uV | -6611.1 uV | -6565.9 uV |
 
-Chopping takes the offset down by a factor of 27 to 410. What is left comes from the charge that the network's own switches leave on the summing nodes and on Ci1's plates, which reaches the integrator in both chop states. With no mismatch it is 8.0 uV, and on these draws its spread is about 30 uV sigma, so sample 3 is over the 50 uV row.
+Chopping takes the offset down by a factor of 27 to 410. What is left comes from the charge that the network's own switches leave on the summing nodes and on Ci1's plates, which reaches the integrator in both chop states. With no mismatch it is 8.0 uV, and over 20 samples (`make offset-sweep`, doc/records.md) its sigma is 34 uV with 4 samples above 50 uV, so sample 3 of the sign-off's five is over the row.
 
 ### Layout
 
@@ -174,6 +174,10 @@ Draw the leaf cells (build/layout/ota.gds, sc_network.gds, bias.gds, comparator.
 Simulate the model's parameters at each corner and run the long records of the model (full-length spectra, SNDR against input level and the noise budget), which write their plots and tables into doc/records/:
 
     make records
+
+Run the transistor modulator's input offset on 20 mismatch samples (OFFSET_SAMPLES), which writes doc/records/offset_sweep.md:
+
+    make offset-sweep
 
 Run the tests and the sign-off, as CI does:
 

@@ -222,7 +222,7 @@ From the clean-clone CI run of e4cf135.
 
 Every analog block is drawn as a leaf cell, but the leaves are not yet assembled into one macro, so the wiring between them (the OTA's summing nodes and outputs to the network, and the phase lines from the drivers) is still an estimate (ip/wiring.spice), and there is no GDS of the whole modulator yet. The top cell with the routed phase generator is not drawn either.
 
-The chopped input offset row is open in signoff/pending. On the drawn leaves one of its five mismatch samples gives 53.7 uV against 50 uV, from the spread that the channel charge of the switches on the summing nodes and Ci1's plates gives (about 30 uV sigma on these draws). doc/failures.md records the three attempts.
+The chopped input offset row is open in signoff/pending. On the drawn leaves one of its five mismatch samples gives 53.7 uV against 50 uV, from the spread that the channel charge of the switches on the summing nodes and Ci1's plates gives (34 uV sigma over 20 samples, 4 of them above 50 uV, in `make offset-sweep`, doc/records.md). doc/failures.md records the three attempts.
 
 The network is larger than the planned core, so it must be folded before assembly. The regression of the y2 steps also shows a small positive term in y2 itself (0.2 to 1.3 % of y2 a cycle over the corners), which no row holds and which is not understood yet. The NMOS-only input chopper of the OTA still opens when a large DAC step lifts a summing node above about 0.65 V at ss_cold (design review, row 24).
 

@@ -182,7 +182,7 @@ On the drawn leaves mod_offset gives one of its five fixed-seed mismatch samples
 2. The output row shielded: 4.8 to 53.7 uV (53.7 uV on sample 3), the figure that stands.
 3. The feedback switch of Ci1 on the summing-node side (a W 4/8 transmission gate) carries the largest channel charge that reaches Ci1's floating plate. Turning its PMOS off in sample 3's extracted netlist, with every draw kept, took that sample from 53.7 to 19.7 uV, and turning off every PMOS on the summing-node side gave 22.1 uV. Drawn as an NMOS alone, which passes vcmi at every corner, the switch changed the later devices' draws, and the five samples gave 6.1 to 56.5 uV, so the switch was put back.
 
-Several switches of similar size touch the summing nodes and Ci1's plates, so no single one sets the spread. The next steps are half-size dummy switches on the Ci1 feedback switches, which cancel the channel charge that reaches the floating plate, and a mismatch sweep of more samples to set the design's sigma. The row stands in signoff/pending.
+Several switches of similar size touch the summing nodes and Ci1's plates, so no single one sets the spread. Dummy switches would cancel the mean channel charge but not its mismatch, so the next step is smaller switches on the summing-node side, whose charge mismatch goes with the square root of their area, since a sweep of 20 samples (`make offset-sweep`, doc/records.md) gives a sigma of 34 uV with 4 samples above 50 uV. The row stands in signoff/pending.
 
 ## y2 rms ratio read the lossless loop's drift
 

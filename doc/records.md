@@ -47,3 +47,9 @@ The analytic in-band power of each noise term at each corner's parameters, chopp
 ## What did not run
 
 The records run without mismatch samples, so the input offset column of doc/records/budget.md is that of the nominal OTA. Mismatch enters through the sndr_mismatch rows at tt and ff_hot, and the offsets of both modes on transistors through mod_offset (README).
+
+## Input offset over 20 mismatch samples
+
+`make offset-sweep` runs mod_offset on the transistor modulator at tt, in both modes, on 20 fixed-seed mismatch samples (the sign-off runs the first five), and benches/offset_record.py writes the table in doc/records/offset_sweep.md. The figures come from its `signoff sim` command on the circuits of commit 629c6ea, with every leaf drawn and extracted, which took 14.7 minutes on 8 cores (97 CPU-minutes).
+
+The chopped offset has a mean of 5.5 uV and a sigma of 34.0 uV over the 20 samples, and 4 of them lie above 50 uV in magnitude (largest 59.9 uV). The unchopped offset follows the OTA's own offset, from -6.6 to 6.3 mV. So on the drawn cells the 50 uV row holds for about 80 % of parts, and the five samples of the sign-off meet it only if the chopped sigma falls to about 15 uV. What sets the sigma is the channel charge that the switches on the summing nodes and on Ci1's plates leave behind, which the chopper cannot turn around (doc/failures.md, "Chopped input offset over 50 uV on the drawn leaves").
