@@ -187,3 +187,11 @@ Several switches of similar size touch the summing nodes and Ci1's plates, so no
 ## y2 rms ratio read the lossless loop's drift
 
 On the drawn leaves (`signoff run signoff/tokeel.toml` before this fix) y2_rms_ratio gave 0.513 at ss_cold and -0.2 V and 0.507 at ss_hot and 0.2 V. The circuit's bits matched the ideal loop's cycle for cycle at first, and k1 and k2 from the step regression stayed within 0.3 % of 1/2 and 1/4, but over the 192 counted cycles the ideal loop's y2 walked to a mean of 24 mV and an rms of 56 mV while the circuit's stayed at -3.5 and 28 mV. The ideal loop is lossless, so at a rational input its y2 can move along a family of limit cycles with the same bits, and the circuit's finite gain holds it out of that walk. The reference now restarts from the circuit's own y1 and y2 every 32 cycles. On the waveforms of that run every y1 and y2 ratio then lies between 0.83 and 1.13, and the tests of a dead second integrator and of wrong adder weights still fail as before.
+
+## Phase lines of the drawn network took the supply current over 12 uA
+
+With the network drawn, the power bench gave 12.09 uA at tt against 11.56 uA on the schematic leaves, past the 12 uA stretch row (`signoff run signoff/tokeel.toml` before this fix). The sixteen phase lines run most of the network's 500 um width at a 0.6 um pitch with each complement beside its true line, so together they switched about 1.04 pF a cycle, which is 0.48 uA at 1.8 V and 256 kHz. The true lines now lie on one side and the complements on the other, 1 um apart, so no line runs beside one that switches the other way at the same edge. That took their extracted wiring to 0.79 pF and the supply current to 11.90 uA (clean-clone CI run of e4cf135).
+
+## Planted Cs1 fault ran on the old layout
+
+Once the network was drawn, the fault cs1_unit_slip patched the schematic and the layout script but had no build step, so its run simulated the GDS drawn before the patch and the SNDR row did not move. With `build = "make layout"` the smaller unit's bottom-plate strap then ran into the dummy strip below it, which joined b1p to vss, and the renamed nets made model_sndr stop with no Cs1 found, which is no catch. The patch now also moves that dummy clear of the strap, and the fault takes the SNDR to 69.5 dB at ff_hot (clean-clone CI run of e4cf135).
