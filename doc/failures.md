@@ -160,15 +160,15 @@ The first bench of the drawn bias (benches/bias.spice, `signoff run signoff/bias
 
 ## Comparator dummies and latch wiring set its offset
 
-The first drawn comparator had an offset of a few millivolts with no mismatch, so the bench's 1 mV input found no decision. Dummies in the input pair's diffusion shorted onto dp or dn, and Magic gave each shorted dummy's diffusion to its net again, by different amounts on the two sides (3.95 against 3.6 um²), which alone moved the offset by 3.8 mV. The dummies now sit in diffusions of their own on vss. The latch nodes move the offset by about 8 to 15 mV per fF of difference, and lp's bus on the lower level with ln's on the upper gave -2.8 mV. The buses are now twisted and the output inverters mirrored, and a metal3 plate on lp makes up for the 0.11 fF that the one crossing of ln over lp adds. The offset with no mismatch is -0.02 mV at tt, as on the schematic.
+The first drawn comparator had an offset of a few millivolts with no mismatch, so the bench's 1 mV input found no decision. Dummies in the input pair's diffusion shorted onto dp or dn, and Magic gave each shorted dummy's diffusion to its net again, by different amounts on the two sides (3.95 against 3.6 um²), which alone moved the offset by 3.8 mV. The dummies now sit in diffusions of their own on vss. The latch nodes move the offset by about 8 to 15 mV per fF of difference, and lp's bus on the lower level with ln's on the upper gave -2.8 mV. The buses are now twisted and the output inverters mirrored, and a metal3 plate on lp makes up for the 0.11 fF that the one crossing of ln over lp adds. The offset with no mismatch is -0.02 mV at tt, as on the schematic (the comparator_offset deck on the extraction with no mismatch, run by hand while drawing), and the 30-sample sigma is 14.63 mV (clean-clone CI run of e4cf135).
 
 ## Network rules near the adder and the long PMOS
 
-The first network layout put the adder 1 um from the second integrator's units, so Magic flagged metal3 within 1.34 um of a capm (capm.11) and KLayout capm.2b. Every position now follows from one chain of constants, with 8 um between the two groups. The 16 um PMOS of the output reset and the Ca2 sum switch had a 1 um n-tap at one end, which left the far end 15 um away (LU.3). Each n-tap now runs the full height of its PMOS.
+The first network layout put the adder 1 um from the second integrator's units, so `signoff run signoff/network.toml` on it had Magic flag metal3 within 1.34 um of a capm (capm.11) and KLayout capm.2b. Every position now follows from one chain of constants, with 8 um between the two groups. The 16 um PMOS of the output reset and the Ca2 sum switch had a 1 um n-tap at one end, which left the far end 15 um away (LU.3). Each n-tap now runs the full height of its PMOS.
 
 ## Summing-node wiring of the drawn network
 
-In the first network layout each device sat at a fixed height under the tallest PMOS and sump took the channel's top row, so ten metal1 wires of about 35 um reached it and it carried 76 fF. Every device now hangs from the channel and sump and the outputs take its lowest rows, which gave 28 fF on each summing node (32 fF once the vss shields of the next note went in). The negative side's k2 read 0.2517 against 0.2506 on the positive side, because the rows to the adder crossed only the negative side's summing-node wires and the adder's top plate sat 3 um from a Ci2 top-plate wire. Those rows now run on to the cell's edge, so both sides cross the same rows, and the two sides agree to five digits.
+In the first network layout each device sat at a fixed height under the tallest PMOS and sump took the channel's top row, so ten metal1 wires of about 35 um reached it and it carried 76 fF (`signoff extract signoff/network.toml sc_network` on that layout). Every device now hangs from the channel and sump and the outputs take its lowest rows, which gave 28 fF on each summing node (32 fF once the vss shields of the next note went in). The negative side's k2 read 0.2517 against 0.2506 on the positive side, because the rows to the adder crossed only the negative side's summing-node wires and the adder's top plate sat 3 um from a Ci2 top-plate wire. Those rows now run on to the cell's edge, so both sides cross the same rows, and the two sides agree to five digits.
 
 ## Drawn network leaked y1 in every reset
 
