@@ -137,10 +137,14 @@ records: spectra sndr-vs-level noise-budget
 OFFSET_SAMPLES ?= 20
 .PHONY: offset-sweep
 
+# signoff sim exits non-zero when a sample misses the 50 uV row, which a sweep records; the
+# record fails on a sample that printed no offset and on one missing from the sweep.
 offset-sweep: all $(PYTHON_PACKAGES)
 	rm -rf $(BUILD)/offset-sweep
-	signoff sim signoff/tokeel.toml mod_offset --corner tt --samples $(OFFSET_SAMPLES) --out $(BUILD)/offset-sweep
-	$(PYTHON) -m benches.offset_record $(BUILD)/offset-sweep/spec/mod_offset --output doc/records/offset_sweep.md
+	signoff sim signoff/tokeel.toml mod_offset --corner tt --samples $(OFFSET_SAMPLES) --out $(BUILD)/offset-sweep \
+		|| echo "offset-sweep: signoff sim exited non-zero; offset_record reads every sample"
+	$(PYTHON) -m benches.offset_record $(BUILD)/offset-sweep/spec/mod_offset --samples $(OFFSET_SAMPLES) \
+		--output doc/records/offset_sweep.md
 
 # Leaf layouts, drawn with the klayout module of the signoff machine, and their pictures
 # Every script runs on each make, because the planted layout faults patch a script and then

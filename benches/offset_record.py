@@ -28,8 +28,9 @@ def sample_figures(text, source):
     return found
 
 
-def read_sweep(folder):
-    """Each sample's offsets, by sample number, from the run folders of `signoff sim ... mod_offset`."""
+def read_sweep(folder, expected=None):
+    """Each sample's offsets, by sample number, from the run folders of `signoff sim ... mod_offset`,
+    which must hold samples 1 to expected when expected is given."""
     samples = {}
     for run in sorted(Path(folder).glob("*_sample_*")):
         match = SAMPLE.search(run.name)
@@ -40,6 +41,8 @@ def read_sweep(folder):
             samples[int(match.group(1))] = sample_figures(log.read_text(), log)
     if len(samples) < 2:
         raise ValueError(f"{folder} holds {len(samples)} mismatch samples, where a sweep needs two or more")
+    if expected is not None and sorted(samples) != list(range(1, expected + 1)):
+        raise ValueError(f"{folder} holds samples {sorted(samples)}, where the sweep ran 1 to {expected}")
     return dict(sorted(samples.items()))
 
 
@@ -66,9 +69,10 @@ def main():
     parser.add_argument("folder", type=Path, help="the spec/mod_offset folder of the sweep's run")
     parser.add_argument("--output", type=Path, required=True)
     parser.add_argument("--limit-uv", type=float, default=50.0)
+    parser.add_argument("--samples", type=int, help="the number of samples that the sweep ran")
     args = parser.parse_args()
     try:
-        text = table(read_sweep(args.folder), args.limit_uv)
+        text = table(read_sweep(args.folder, args.samples), args.limit_uv)
     except ValueError as error:
         print(f"offset_record: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,7 +2,7 @@ Switch on-resistance and time constants, output reset and phase driver edges
 
 * switch and driver sizes
 .param wn_rout=4 wp_rout=16
-.param wn_rin=1 wp_rin=1
+.param wn_rin=0.5
 .param wn_fb=4 wp_fb=8
 .param wn_samp=2 wp_samp=4
 
@@ -46,12 +46,13 @@ vrout_b rout_bs 0 {vcm-dv}
 rrout_b rout_bs rout_b 500
 xrout vdd vss rout_a rout_b en enb tgate wn={wn_rout} wp={wp_rout}
 
-* input reset at vcmi
+* input reset at vcmi, an NMOS alone as in the network
 vrin_a rin_as 0 {vcmi}
 rrin_a rin_as rin_a 500
 vrin_b rin_bs 0 {vcmi-dv}
 rrin_b rin_bs rin_b 500
-xrin vdd vss rin_a rin_b en enb tgate wn={wn_rin} wp={wp_rin}
+xrin rin_a en rin_b vss sky130_fd_pr__nfet_01v8 w={wn_rin} l=0.15 ad={0.29*wn_rin} as={0.29*wn_rin}
++ pd={2*wn_rin+0.58} ps={2*wn_rin+0.58}
 
 * integrator feedback at vcm
 vfb_a fb_as 0 {vcm}
@@ -81,7 +82,8 @@ xslo vdd vss slo_a slo_b en enb tgate wn={wn_samp} wp={wp_samp}
 
 * rest of the phase load, fourteen gates in all
 * The idle gates sit on their own vcm copy, so their channel charge does not move the reset target.
-xrin2 vdd vss vcmi vcmi en enb tgate wn={wn_rin} wp={wp_rin}
+xrin2 vcmi en vcmi vss sky130_fd_pr__nfet_01v8 w={wn_rin} l=0.15 ad={0.29*wn_rin} as={0.29*wn_rin}
++ pd={2*wn_rin+0.58} ps={2*wn_rin+0.58}
 xfb2 vdd vss vload vload en enb tgate wn={wn_fb} wp={wp_fb}
 xfb3 vdd vss vload vload en enb tgate wn={wn_fb} wp={wp_fb}
 xfb4 vdd vss vload vload en enb tgate wn={wn_fb} wp={wp_fb}
@@ -155,6 +157,30 @@ xc_n4_p16f c_n4_p16 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc_n4_p16g c_n4_p16 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc_n4_p16h c_n4_p16 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 cb_n4_p16 c_n4_p16 vss 14f
+
+* The NMOS switches on the summing-node side sit at vcmi. The largest DAC step, 0.4 V on Cs1's
+* bottom plate, lifts a summing node by 0.4 Cs1/(Cs1 + Ci1 + Cp), about 0.13 V, before the OTA
+* pulls it back, so their level runs from vcmi - 0.15 V to vcmi + 0.15 V.
+.csparam vcmi_level={vcmi}
+vleveli leveli 0 dc {vcmi} ac 1
+
+* NMOS w=2 on Ci1, which it joins to the summing node
+rc_nn2_ci1 leveli c_nn2_ci1_ref 500
+xs_nn2_ci1 c_nn2_ci1 ens c_nn2_ci1_ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc_nn2_ci1a c_nn2_ci1 vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+xc_nn2_ci1b c_nn2_ci1 vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+cb_nn2_ci1 c_nn2_ci1 vss 50f
+
+* NMOS w=1 on Cs1, whose top plate it holds at vcmi or joins to the summing node
+rc_nn1_cs1 leveli c_nn1_cs1_ref 500
+xs_nn1_cs1 c_nn1_cs1 ens c_nn1_cs1_ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc_nn1_cs1 c_nn1_cs1 vss sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
+cb_nn1_cs1 c_nn1_cs1 vss 25f
+
+* NMOS w=0.5, the input reset, on the summing node's 0.3 pF
+rc_nn05_sum leveli c_nn05_sum_ref 500
+xs_nn05_sum c_nn05_sum ens c_nn05_sum_ref vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cc_nn05_sum c_nn05_sum vss 300f
 
 .tran 0.01n 90n
 
@@ -239,6 +265,31 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 end
 alter vlevel dc = $&vcm_level
 
+* the summing-node NMOS switches over vcmi +- 0.15 V; the input reset's time constant is printed
+* beside the output reset's and is not a sampling time constant
+set tau_nn2_ci1 = 0
+set tau_nn1_cs1 = 0
+set tau_nn05_sum = 0
+foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
+  let level = vcmi_level - 0.15 + 0.0125*$step
+  alter vleveli dc = $&level
+  ac lin 1 100k 100k
+  let tau = real(1e9*imag(1/v(c_nn2_ci1))/(2*pi*frequency))
+  if tau gt $tau_nn2_ci1
+    set tau_nn2_ci1 = "$&tau"
+  end
+  let tau = real(1e9*imag(1/v(c_nn1_cs1))/(2*pi*frequency))
+  if tau gt $tau_nn1_cs1
+    set tau_nn1_cs1 = "$&tau"
+  end
+  let tau = real(1e9*imag(1/v(c_nn05_sum))/(2*pi*frequency))
+  if tau gt $tau_nn05_sum
+    set tau_nn05_sum = "$&tau"
+  end
+end
+alter vleveli dc = $&vcmi_level
+echo "tau_reset_in_ns = $tau_nn05_sum"
+
 set tau_sample_max = 0
 echo "tau_n1_p1_ns = $tau_n1_p1"
 if $tau_n1_p1 gt $tau_sample_max
@@ -267,6 +318,14 @@ end
 echo "tau_n4_p16_ns = $tau_n4_p16"
 if $tau_n4_p16 gt $tau_sample_max
   set tau_sample_max = $tau_n4_p16
+end
+echo "tau_nn2_ci1_ns = $tau_nn2_ci1"
+if $tau_nn2_ci1 gt $tau_sample_max
+  set tau_sample_max = $tau_nn2_ci1
+end
+echo "tau_nn1_cs1_ns = $tau_nn1_cs1"
+if $tau_nn1_cs1 gt $tau_sample_max
+  set tau_sample_max = $tau_nn1_cs1
 end
 echo "tau_sample_max_ns = $tau_sample_max"
 .endc

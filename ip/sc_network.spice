@@ -3,8 +3,12 @@
 + p1 p1b p1d p1db p2 p2b p2d p2db pr prb ps psb dp dpb dn dnb addp addn
 
 * OTA reset
-xrsip vdd vss sump vcmi pr prb tgate wn=1 wp=1
-xrsin vdd vss sumn vcmi pr prb tgate wn=1 wp=1
+* NMOS alone on every node whose channel charge stays in integrator 1. At vcmi = 0.5 V the LVT
+* PMOS of a transmission gate adds little conductance, while its channel charge, and the
+* mismatch of that charge, lands on the summing node and the floating plates. The 0.5 um reset
+* is 9.8 kohm at ss_cold, 3 ns on the summing node's 0.3 pF in a reset slot of about 38 ns.
+xrsip sump pr vcmi vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrsin sumn pr vcmi vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrsop vdd vss outp vcm pr prb tgate wn=4 wp=16
 xrson vdd vss outn vcm pr prb tgate wn=4 wp=16
 
@@ -12,24 +16,30 @@ xrson vdd vss outn vcm pr prb tgate wn=4 wp=16
 xs1ip vdd vss b1p vinp p2d p2db tgate wn=2 wp=4
 xs1dpp vdd vss b1p vrefp dp dpb tgate wn=2 wp=4
 xs1dnp vdd vss b1p vrefn dn dnb tgate wn=2 wp=4
-xs1cp vdd vss t1p vcmi p2 p2b tgate wn=2 wp=4
-xs1tp vdd vss t1p sump p1 p1b tgate wn=2 wp=4
+* Cs1's top plate sits at vcmi, so 1 um NMOS switches: 2.9 kohm at ss_cold (5 ns on Cs1), and
+* 22 ns with the summing node 0.15 V above vcmi after a DAC step (the switches bench)
+xs1cp t1p p2 vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1tp t1p p1 sump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcs1p t1p b1p sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 
 * Integrator 1 sampling and DAC, negative side
 xs1in vdd vss b1n vinn p2d p2db tgate wn=2 wp=4
 xs1dpn vdd vss b1n vrefn dp dpb tgate wn=2 wp=4
 xs1dnn vdd vss b1n vrefp dn dnb tgate wn=2 wp=4
-xs1cn vdd vss t1n vcmi p2 p2b tgate wn=2 wp=4
-xs1tn vdd vss t1n sumn p1 p1b tgate wn=2 wp=4
+xs1cn t1n p2 vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1tn t1n p1 sumn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcs1n t1n b1n sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 
 * Integrator 1 feedback, two Cs1 units a side for k1 = 1/2
-xs1fip vdd vss f1ip sump p1 p1b tgate wn=4 wp=8
+* The summing-node side of Ci1 at vcmi, a 2 um NMOS: 2.6 kohm at ss_cold with the node 0.1 V
+* above vcmi, where a 1 um one is 7 kohm (its narrow channel raises the threshold), so Ci1's
+* time constant stays at 17 ns when a DAC step lifts the summing node by 0.15 V. The output
+* side swings and keeps a transmission gate.
+xs1fip f1ip p1 sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs1fop vdd vss f1op outp p1 p1b tgate wn=4 wp=8
 xci1pa f1ip f1op sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 xci1pb f1ip f1op sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
-xs1fin vdd vss f1in sumn p1 p1b tgate wn=4 wp=8
+xs1fin f1in p1 sumn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs1fon vdd vss f1on outn p1 p1b tgate wn=4 wp=8
 xci1na f1in f1on sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 xci1nb f1in f1on sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4

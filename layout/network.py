@@ -53,17 +53,17 @@ ADDER_AXIS = ADDER_LEFT + 11 * ADDER + 10 * GAP + 1.5
 LEFT, RIGHT = SECOND - 5.0, 2 * ADDER_AXIS - ADDER_LEFT + 3.5
 STUBS = -7.5               # phase pins on the bottom edge, 1 um apart
 
-# switches of the positive side: name, a, b, gate, wn, wp, x
+# switches of the positive side: name, a, b, gate, wn, wp, x (wp 0 for an NMOS alone)
 # Summing node switches sit nearest the axis, so sump stays short.
 SWITCHES = [
-    ("rsip", "sump", "vcmi", "pr", 1, 1, -8.0),
+    ("rsip", "sump", "vcmi", "pr", 0.5, 0, -8.0),
     ("rsop", "outp", "vcm", "pr", 4, 16, -14.5),
-    ("s1fip", "f1ip", "sump", "p1", 4, 8, -21.0),
-    ("s1tp", "t1p", "sump", "p1", 2, 4, -27.5),
+    ("s1fip", "f1ip", "sump", "p1", 2, 0, -21.0),
+    ("s1tp", "t1p", "sump", "p1", 1, 0, -27.5),
     ("s1fop", "f1op", "outp", "p1", 4, 8, -34.0),
     ("a1ip", "a1p", "outp", "p1d", 1, 1, -40.5),
     ("a2ip", "a2p", "outp", "p2d", 1, 1, -47.0),
-    ("s1cp", "t1p", "vcmi", "p2", 2, 4, -53.5),
+    ("s1cp", "t1p", "vcmi", "p2", 1, 0, -53.5),
     ("s1ip", "b1p", "vinp", "p2d", 2, 4, -60.0),
     ("s1dpp", "b1p", "vrefp", "dp", 2, 4, -66.5),
     ("s1dnp", "b1p", "vrefn", "dn", 2, 4, -73.0),
@@ -119,35 +119,40 @@ class Network(Canvas):
         self.points.setdefault(net, []).append(self.absolute(x))
 
     # transmission gate: p-tap, NMOS, PMOS in its own well and n-tap left to right, hung from the
-    # channel with the gates down to the phase lines
+    # channel with the gates down to the phase lines; with wp 0 the p-tap and the NMOS alone
     def tgate(self, x, a, b, gate, wn, wp):
         a, b = self.net(a), self.net(b)
         ptap = (x, x + 0.41)
         xn = ptap[1] + 0.35
-        nstrips, npads = self.mos(xn, HANG - wn, wn, 0.15, 1, -1)
-        xp = xn + 0.95 + 0.85
-        pstrips, ppads = self.mos(xp, HANG - wp, wp, 0.35, 1, -1)
-        end = xp + 1.15
-        ntap = (end + 0.6, end + 1.01)
+        devices = [self.mos(xn, HANG - wn, wn, 0.15, 1, -1) + (gate,)]
+        if wp:
+            xp = xn + 0.95 + 0.85
+            devices.append(self.mos(xp, HANG - wp, wp, 0.35, 1, -1) + (gate + "b",))
+            end = xp + 1.15
+            ntap = (end + 0.6, end + 1.01)
 
-        for strips in (nstrips, pstrips):
+        for strips, pads, phase in devices:
             for strip, net in zip(strips, (a, b)):
                 self.join(strip, ROWS[net])
                 self.connect(net, middle(strip))
-        for pad, phase in ((npads[0], gate), (ppads[0], gate + "b")):
-            self.join(pad, LINES[phase])
-            self.connect(phase, middle(pad))
+            self.join(pads[0], LINES[phase])
+            self.connect(phase, middle(pads[0]))
 
-        low_n, low_p = HANG - max(wn, 1.0), HANG - wp
-        for (x1, x2), y, rail in ((ptap, low_n, VSS), (ntap, low_p, VDD)):
+        low_n = HANG - max(wn, 1.0)
+        taps = [(ptap, low_n, VSS)]
+        if wp:
+            low_p = HANG - wp
+            taps.append((ntap, low_p, VDD))
+        for (x1, x2), y, rail in taps:
             self.rect("tap", x1, y, x2, HANG)
             self.join(self.contacts(middle((x1, 0, x2, 0)), y, HANG), rail)
         self.rect("psdm", ptap[0] - 0.125, low_n - 0.125, xn - 0.175, HANG + 0.125)
         self.rect("nsdm", xn - 0.175, HANG - wn - 0.125, xn + 0.95 + 0.125, HANG + 0.125)
-        self.rect("psdm", xp - 0.125, low_p - 0.125, end + 0.3, HANG + 0.125)
-        self.rect("nsdm", end + 0.3, low_p - 0.125, ntap[1] + 0.125, HANG + 0.125)
-        self.rect("lvtn", xp - 0.2, low_p - 0.2, end + 0.2, HANG + 0.2)
-        self.rect("nwell", xp - 0.4, low_p - 0.5, ntap[1] + 0.3, HANG + 0.4)
+        if wp:
+            self.rect("psdm", xp - 0.125, low_p - 0.125, end + 0.3, HANG + 0.125)
+            self.rect("nsdm", end + 0.3, low_p - 0.125, ntap[1] + 0.125, HANG + 0.125)
+            self.rect("lvtn", xp - 0.2, low_p - 0.2, end + 0.2, HANG + 0.2)
+            self.rect("nwell", xp - 0.4, low_p - 0.5, ntap[1] + 0.3, HANG + 0.4)
 
     # MIM unit with metal3 bottom plate, via3 into the capm and metal4 over it
     def plate(self, x1, y1, x2, y2):

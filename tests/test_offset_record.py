@@ -40,3 +40,13 @@ def test_a_sweep_of_one_sample_or_none_fails(tmp_path):
     (tmp_path / "tt_sample_2").mkdir()
     with pytest.raises(ValueError, match="no command.log"):
         offset_record.read_sweep(tmp_path)
+
+
+def test_a_sweep_missing_a_sample_fails(tmp_path):
+    for number in (1, 2, 4):
+        write_sample(tmp_path, number, "offset_chopped_uv = 1\noffset_unchopped_uv = 1\n")
+    with pytest.raises(ValueError, match="where the sweep ran 1 to 4"):
+        offset_record.read_sweep(tmp_path, 4)
+    assert list(offset_record.read_sweep(tmp_path)) == [1, 2, 4]
+    write_sample(tmp_path, 3, "offset_chopped_uv = 1\noffset_unchopped_uv = 1\n")
+    assert list(offset_record.read_sweep(tmp_path, 4)) == [1, 2, 3, 4]
