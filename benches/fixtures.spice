@@ -8,6 +8,11 @@
 * inp and inn are the nodes that feed the OTA's inputs: its own inputs in an open-loop bench,
 * the network's side of the break in a loop-gain bench.
 
+* Newton from the nodesets alone can land the high-gain fixtures on a false operating point or
+* fail outright on some mismatch samples (tt sample 2 of model_loop gave an output common mode
+* 270 mV low), so the operating point starts from gmin stepping.
+.option noopiter
+
 * gates on the operating point
 * A copy whose output common mode is more than cm_gate_mv off vcm has left its linear range.
 * More than fixture_gate_mv across a 1 GH short means ngspice accepted an operating point that

@@ -34,6 +34,17 @@ vph2ds ph2d_srcs 0 pulse({vdd} 0 {t0+2n} 2n 2n 1 2)
 vphrs phr_srcs 0 pulse({vdd} 0 {t0+20n} 2n 2n 1 2)
 vph1s ph1_srcs 0 pulse(0 {vdd} {t0+24n} 2n 2n {p1_short} 1)
 vph1ds ph1d_srcs 0 pulse(0 {vdd} {t0+26n} 2n 2n {p1_short} 1)
+* Cs1's top-plate switch to the summing node closes with R1, and Cs1's top plate stays on vcmi
+* through R1 and its bottom plate on the input until P1
+vph1es ph1e_srcs 0 pulse(0 {vdd} {t0+4n} 2n 2n {p1_short+20n} 1)
+vph2es ph2e_srcs 0 pulse({vdd} 0 {t0+20n} 2n 2n 1 2)
+vph2des ph2de_srcs 0 pulse({vdd} 0 {t0+24n} 2n 2n 1 2)
+rs_ph1es ph1e_srcs ph1e_ins 1k
+xdrv_ph1es vdd 0 ph1e_ins ph1es ph1ebs driver
+rs_ph2es ph2e_srcs ph2e_ins 1k
+xdrv_ph2es vdd 0 ph2e_ins ph2es ph2ebs driver
+rs_ph2des ph2de_srcs ph2de_ins 1k
+xdrv_ph2des vdd 0 ph2de_ins ph2des ph2debs driver
 rs_ph1s ph1_srcs ph1_ins 1k
 xdrv_ph1s vdd 0 ph1_ins ph1s ph1bs driver
 rs_ph1ds ph1d_srcs ph1d_ins 1k
@@ -56,7 +67,7 @@ bfixis fixs cmfbs i=(v(fixs)-v(cmfbs))*1u*max(0,1-time/10n)
 * the modulator's network at zero input, Cs1 on vrefn in P1 and vrefp held off
 xnets vdd 0 sumps sumns outps outns vcms vcms vrefps vrefns vcms vcmis
 + ph1s ph1bs ph1ds ph1dbs ph2s ph2bs ph2ds ph2dbs phrs phrbs phrs phrbs 0 vdd ph1ds ph1dbs
-+ addps addns sc_network
++ addps addns ph1es ph2es ph2des ph2debs sc_network
 xnets_wiring 0 sumps sumns outps outns node_wiring
 .ic v(xnets.f1ip)=0.5 v(xnets.f1op)={vdd/2+y_start/2}
 .ic v(xnets.f1in)=0.5 v(xnets.f1on)={vdd/2-y_start/2}
@@ -82,6 +93,15 @@ vph2dx ph2d_srcx 0 pulse({vdd} 0 {t0+2n} 2n 2n 1 2)
 vphrx phr_srcx 0 pulse({vdd} 0 {t0+20n} 2n 2n 1 2)
 vph1x ph1_srcx 0 pulse(0 {vdd} {t0+24n} 2n 2n {p1_short} 1)
 vph1dx ph1d_srcx 0 pulse(0 {vdd} {t0+26n} 2n 2n {p1_short} 1)
+vph1ex ph1e_srcx 0 pulse(0 {vdd} {t0+4n} 2n 2n {p1_short+20n} 1)
+vph2ex ph2e_srcx 0 pulse({vdd} 0 {t0+20n} 2n 2n 1 2)
+vph2dex ph2de_srcx 0 pulse({vdd} 0 {t0+24n} 2n 2n 1 2)
+rs_ph1ex ph1e_srcx ph1e_inx 1k
+xdrv_ph1ex vdd 0 ph1e_inx ph1ex ph1ebx driver
+rs_ph2ex ph2e_srcx ph2e_inx 1k
+xdrv_ph2ex vdd 0 ph2e_inx ph2ex ph2ebx driver
+rs_ph2dex ph2de_srcx ph2de_inx 1k
+xdrv_ph2dex vdd 0 ph2de_inx ph2dex ph2debx driver
 rs_ph1x ph1_srcx ph1_inx 1k
 xdrv_ph1x vdd 0 ph1_inx ph1x ph1bx driver
 rs_ph1dx ph1d_srcx ph1d_inx 1k
@@ -104,7 +124,7 @@ bfixix fixx cmfbx i=(v(fixx)-v(cmfbx))*1u*max(0,1-time/10n)
 * the modulator's network at zero input, Cs1 on vrefn in P1 and vrefp held off
 xnetx vdd 0 sumpx sumnx outpx outnx vcmx vcmx vrefpx vrefnx vcmx vcmix
 + ph1x ph1bx ph1dx ph1dbx ph2x ph2bx ph2dx ph2dbx phrx phrbx phrx phrbx 0 vdd ph1dx ph1dbx
-+ addpx addnx sc_network
++ addpx addnx ph1ex ph2ex ph2dex ph2debx sc_network
 xnetx_wiring 0 sumpx sumnx outpx outnx node_wiring
 .ic v(xnetx.f1ip)=0.5 v(xnetx.f1op)={vdd/2+y_start/2}
 .ic v(xnetx.f1in)=0.5 v(xnetx.f1on)={vdd/2-y_start/2}
@@ -130,6 +150,15 @@ vph2dl ph2d_srcl 0 pulse({vdd} 0 {t0+2n} 2n 2n 1 2)
 vphrl phr_srcl 0 pulse({vdd} 0 {t0+20n} 2n 2n 1 2)
 vph1l ph1_srcl 0 pulse(0 {vdd} {t0+24n} 2n 2n {p1_long} 1)
 vph1dl ph1d_srcl 0 pulse(0 {vdd} {t0+26n} 2n 2n {p1_long} 1)
+vph1el ph1e_srcl 0 pulse(0 {vdd} {t0+4n} 2n 2n {p1_long+20n} 1)
+vph2el ph2e_srcl 0 pulse({vdd} 0 {t0+20n} 2n 2n 1 2)
+vph2del ph2de_srcl 0 pulse({vdd} 0 {t0+24n} 2n 2n 1 2)
+rs_ph1el ph1e_srcl ph1e_inl 1k
+xdrv_ph1el vdd 0 ph1e_inl ph1el ph1ebl driver
+rs_ph2el ph2e_srcl ph2e_inl 1k
+xdrv_ph2el vdd 0 ph2e_inl ph2el ph2ebl driver
+rs_ph2del ph2de_srcl ph2de_inl 1k
+xdrv_ph2del vdd 0 ph2de_inl ph2del ph2debl driver
 rs_ph1l ph1_srcl ph1_inl 1k
 xdrv_ph1l vdd 0 ph1_inl ph1l ph1bl driver
 rs_ph1dl ph1d_srcl ph1d_inl 1k
@@ -152,7 +181,7 @@ bfixil fixl cmfbl i=(v(fixl)-v(cmfbl))*1u*max(0,1-time/10n)
 * the modulator's network at zero input, Cs1 on vrefn in P1 and vrefp held off
 xnetl vdd 0 sumpl sumnl outpl outnl vcml vcml vrefpl vrefnl vcml vcmil
 + ph1l ph1bl ph1dl ph1dbl ph2l ph2bl ph2dl ph2dbl phrl phrbl phrl phrbl 0 vdd ph1dl ph1dbl
-+ addpl addnl sc_network
++ addpl addnl ph1el ph2el ph2del ph2debl sc_network
 xnetl_wiring 0 sumpl sumnl outpl outnl node_wiring
 .ic v(xnetl.f1ip)=0.5 v(xnetl.f1op)={vdd/2+y_start/2}
 .ic v(xnetl.f1in)=0.5 v(xnetl.f1on)={vdd/2-y_start/2}

@@ -18,7 +18,7 @@ voutn1 outn1 0 dc {vdd/2} ac 0
 vsump1 sump1 vcmi 0
 vsumn1 sumn1 vcmi 0
 xone vdd 0 sump1 sumn1 outp1 outn1 vcm vcm vrefp1 vrefn1 vcm vcmi
-+ high 0 high 0 0 high 0 high 0 high 0 high high 0 0 high addp1 addn1 sc_network
++ high 0 high 0 0 high 0 high 0 high 0 high high 0 0 high addp1 addn1 high 0 0 high sc_network
 
 * integration phase 2: p2 and p2d high, Cs2 driven from vcm through its bottom-plate switch
 vrefp2 vrefp2 0 {vdd/2+0.2}
@@ -29,7 +29,7 @@ voutn2 outn2 0 dc {vdd/2} ac 0
 vsump2 sump2 vcmi 0
 vsumn2 sumn2 vcmi 0
 xtwo vdd 0 sump2 sumn2 outp2 outn2 vcm vcm vrefp2 vrefn2 vcm2 vcmi
-+ 0 high 0 high high 0 high 0 0 high 0 high 0 high 0 high addp2 addn2 sc_network
++ 0 high 0 high high 0 high 0 0 high 0 high 0 high 0 high addp2 addn2 0 high high 0 sc_network
 
 .control
 op

@@ -32,7 +32,8 @@ xfixd1 outpd1 outnd1 sumnd1 sumpd1 cmfbd1 vcmd1 vcmid1 vbnd1 dc_fixture_cm_drive
 
 * the modulator's network in P1, Cs1 on vrefp
 xnetd1 vdd 0 sumpd1 sumnd1 outpd1 outnd1 vcmd1 vcmd1 vrefpd1 vrefnd1 vcmd1 vcmid1
-+ on onb on onb off offb off offb off offb off offb on onb off offb addpd1 addnd1 sc_network
++ on onb on onb off offb off offb off offb off offb on onb off offb addpd1 addnd1
++ on off off offb sc_network
 xnetd1_wiring 0 sumpd1 sumnd1 outpd1 outnd1 node_wiring
 
 * DC paths for the plates that float in P1, open at every frequency measured
@@ -70,7 +71,8 @@ iinjno1 0 outno1 dc 0 ac 0.5
 
 * the modulator's network in P1, Cs1 on vrefp
 xneto1 vdd 0 sumpo1 sumno1 outpo1 outno1 vcmo1 vcmo1 vrefpo1 vrefno1 vcmo1 vcmio1
-+ on onb on onb off offb off offb off offb off offb on onb off offb addpo1 addno1 sc_network
++ on onb on onb off offb off offb off offb off offb on onb off offb addpo1 addno1
++ on off off offb sc_network
 xneto1_wiring 0 sumpo1 sumno1 outpo1 outno1 node_wiring
 
 * DC paths for the plates that float in P1, open at every frequency measured
@@ -104,7 +106,8 @@ xfixd2 outpd2 outnd2 sumnd2 sumpd2 cmfbd2 vcmd2 vcmid2 vbnd2 dc_fixture_cm_drive
 
 * the modulator's network in P2
 xnetd2 vdd 0 sumpd2 sumnd2 outpd2 outnd2 vcmd2 vcmd2 vrefpd2 vrefnd2 vcmd2 vcmid2
-+ off offb off offb on onb on onb off offb off offb off offb off offb addpd2 addnd2 sc_network
++ off offb off offb on onb on onb off offb off offb off offb off offb addpd2 addnd2
++ off on on onb sc_network
 xnetd2_wiring 0 sumpd2 sumnd2 outpd2 outnd2 node_wiring
 
 * DC paths for the plates that float in P2, open at every frequency measured
@@ -138,7 +141,8 @@ iinjno2 0 outno2 dc 0 ac 0.5
 
 * the modulator's network in P2
 xneto2 vdd 0 sumpo2 sumno2 outpo2 outno2 vcmo2 vcmo2 vrefpo2 vrefno2 vcmo2 vcmio2
-+ off offb off offb on onb on onb off offb off offb off offb off offb addpo2 addno2 sc_network
++ off offb off offb on onb on onb off offb off offb off offb off offb addpo2 addno2
++ off on on onb sc_network
 xneto2_wiring 0 sumpo2 sumno2 outpo2 outno2 node_wiring
 
 * DC paths for the plates that float in P2, open at every frequency measured

@@ -37,7 +37,8 @@ xfix1 outp1 outn1 sumn1 sump1 cmfb1 vcm1 vcmi1 vbn1 dc_fixture
 
 * the modulator's network in P1, Cs1 on vrefp
 xnet1 vdd 0 sump1 sumn1 outp1 outn1 vcm1 vcm1 vrefp1 vrefn1 vcm1 vcmi1
-+ on onb on onb off offb off offb off offb off offb on onb off offb addp1 addn1 sc_network
++ on onb on onb off offb off offb off offb off offb on onb off offb addp1 addn1
++ on off off offb sc_network
 xnet1_wiring 0 sump1 sumn1 outp1 outn1 node_wiring
 
 * DC paths for the plates that float in P1, open at every frequency measured
@@ -80,7 +81,8 @@ xfix2 outp2 outn2 sumn2 sump2 cmfb2 vcm2 vcmi2 vbn2 dc_fixture
 
 * the modulator's network in P2
 xnet2 vdd 0 sump2 sumn2 outp2 outn2 vcm2 vcm2 vrefp2 vrefn2 vcm2 vcmi2
-+ off offb off offb on onb on onb off offb off offb off offb off offb addp2 addn2 sc_network
++ off offb off offb on onb on onb off offb off offb off offb off offb addp2 addn2
++ off on on onb sc_network
 xnet2_wiring 0 sump2 sumn2 outp2 outn2 node_wiring
 
 * DC paths for the plates that float in P2, open at every frequency measured

@@ -28,7 +28,8 @@ xfix outp outn inp inn cmfb vcm vcmi vbn dc_fixture
 * load of P1, the modulator's network with its summing nodes apart, as in ota_ac
 .include "../ip/wiring.spice"
 xnet vdd 0 sump sumn outp outn vcm vcm vrefp vrefn vcm vcmi
-+ ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b ph2 ph2b ph2 ph2b ph1 ph1b ph2 ph2b addp addn sc_network
++ ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b ph2 ph2b ph2 ph2b ph1 ph1b ph2 ph2b addp addn
++ ph1 ph2 ph2 ph2b sc_network
 xnet_wiring 0 sump sumn outp outn node_wiring
 rsum_p sump vcmi 1G
 rsum_n sumn vcmi 1G

@@ -6,7 +6,7 @@ module phasegen_reset_tb;
   localparam real Assert = 5.0;
   localparam real Release = 3 * Period + 500.0;
   localparam real Fill = 100.0;
-  localparam int Outputs = 12;
+  localparam int Outputs = 15;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
@@ -31,7 +31,10 @@ module phasegen_reset_tb;
       .dacn(unchopped[8]),
       .chop(unchopped[9]),
       .dout(unchopped[10]),
-      .dclk(unchopped[11])
+      .dclk(unchopped[11]),
+      .ph1e(unchopped[12]),
+      .ph2e(unchopped[13]),
+      .ph2de(unchopped[14])
   );
 
   phasegen chopped_dut (
@@ -50,7 +53,10 @@ module phasegen_reset_tb;
       .dacn(chopped[8]),
       .chop(chopped[9]),
       .dout(chopped[10]),
-      .dclk(chopped[11])
+      .dclk(chopped[11]),
+      .ph1e(chopped[12]),
+      .ph2e(chopped[13]),
+      .ph2de(chopped[14])
   );
 
   initial begin
@@ -78,7 +84,10 @@ module phasegen_reset_tb;
       8: return "dacn";
       9: return "chop";
       10: return "dout";
-      default: return "dclk";
+      11: return "dclk";
+      12: return "ph1e";
+      13: return "ph2e";
+      default: return "ph2de";
     endcase
   endfunction
 

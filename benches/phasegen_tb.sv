@@ -23,14 +23,16 @@ module phasegen_tb;
 
   // output indices
   localparam int Ph1 = 0, Ph1d = 1, Ph2 = 2, Ph2d = 3, Phr = 4, Phs = 5, Phc = 6;
-  localparam int Dacp = 7, Dacn = 8, Dout = 9, Dclk = 10, Outputs = 11;
+  localparam int Dacp = 7, Dacn = 8, Dout = 9, Dclk = 10, Ph1e = 11, Ph2e = 12, Ph2de = 13;
+  localparam int Outputs = 14;
 
   logic clk = 1'b0;
   logic rst_n;
   logic cmp = 1'b0;
   logic chop_en = 1'b1;
-  logic ph1, ph1d, ph2, ph2d, phr, phs, phc, dacp, dacn, chop, dout, dclk;
-  wire [Outputs-1:0] outputs = {dclk, dout, dacn, dacp, phc, phs, phr, ph2d, ph2, ph1d, ph1};
+  logic ph1, ph1d, ph2, ph2d, phr, phs, phc, dacp, dacn, chop, dout, dclk, ph1e, ph2e, ph2de;
+  wire [Outputs-1:0] outputs = {ph2de, ph2e, ph1e, dclk, dout, dacn, dacp, phc, phs, phr, ph2d,
+                                ph2, ph1d, ph1};
 
   phasegen dut (.*);
 
@@ -96,7 +98,10 @@ module phasegen_tb;
       Dacp: return "dacp";
       Dacn: return "dacn";
       Dout: return "dout";
-      default: return "dclk";
+      Dclk: return "dclk";
+      Ph1e: return "ph1e";
+      Ph2e: return "ph2e";
+      default: return "ph2de";
     endcase
   endfunction
 
@@ -201,6 +206,100 @@ module phasegen_tb;
         if (holder(Ph1d, rise[k][i], fall[k][i]) < 0)
           fail($sformatf("%s at %.3f ns lies outside ph1d", name(k), rise[k][i]));
     end
+  endfunction
+
+  // early phases of integrator 1
+  function automatic bit together(input real first, input real second);
+    return first == second || (first < Open && second < Open && first - second <= 0.001
+                               && second - first <= 0.001);
+  endfunction
+
+  // pulse of k that rises with the given time, or -1
+  function automatic int rising_with(input int k, input real time_ns);
+    for (int i = 0; i < count[k]; i++)
+      if (together(rise[k][i], time_ns)) return i;
+    return -1;
+  endfunction
+
+  // first reset slot that starts after the given time, or -1
+  function automatic int slot_after(input real time_ns);
+    for (int j = 0; j < count[Phr]; j++)
+      if (rise[Phr][j] >= time_ns) return j;
+    return -1;
+  endfunction
+
+  function automatic void check_pairs(input int early, input int phase);
+    if (count[early] != count[phase])
+      fail($sformatf("%0d pulses of %s against %0d of %s", count[early], name(early),
+                     count[phase], name(phase)));
+  endfunction
+
+  function automatic void check_clear_of_second_slots(input int k);
+    for (int j = 0; j < count[Phr]; j++)
+      if (slot_kind(j) == 2)
+        for (int i = 0; i < count[k]; i++)
+          if (rise[k][i] < fall[Phr][j] && rise[Phr][j] < fall[k][i])
+            fail($sformatf("%s is high in R2 at %.3f ns", name(k), rise[Phr][j]));
+  endfunction
+
+  // ph1e: from the start of R1 to the end of ph1
+  function automatic void check_first_early();
+    check_pairs(Ph1e, Ph1);
+    for (int i = 0; i < count[Ph1e] && i < count[Ph1]; i++) begin
+      int slot = rising_with(Phr, rise[Ph1e][i]);
+      if (slot < 0 || slot_kind(slot) != 1)
+        fail($sformatf("ph1e at %.3f ns does not rise with R1", rise[Ph1e][i]));
+      if (holder(Ph1e, rise[Ph1][i], fall[Ph1][i]) != i || !together(fall[Ph1e][i], fall[Ph1][i]))
+        fail($sformatf("ph1e at %.3f ns does not hold ph1 at %.3f ns and fall with it",
+                       rise[Ph1e][i], rise[Ph1][i]));
+    end
+    check_clear_of_second_slots(Ph1e);
+    check_apart(Ph1e, Ph2, MinGap);
+  endfunction
+
+  // ph2e: from the start of ph2 to the end of the next R1
+  function automatic void check_second_early();
+    check_pairs(Ph2e, Ph2);
+    for (int i = 0; i < count[Ph2e] && i < count[Ph2]; i++) begin
+      int slot = slot_after(rise[Ph2][i]);
+      if (!together(rise[Ph2e][i], rise[Ph2][i]) || holder(Ph2e, rise[Ph2][i], fall[Ph2][i]) != i)
+        fail($sformatf("ph2e at %.3f ns does not rise with ph2 and hold it", rise[Ph2e][i]));
+      if (slot < 0 || fall[Phr][slot] == Open) begin
+        if (fall[Ph2e][i] < Open)
+          fail($sformatf("ph2e falls at %.3f ns before the next R1 ends", fall[Ph2e][i]));
+        continue;
+      end
+      if (slot_kind(slot) != 1)
+        fail($sformatf("the slot after ph2 at %.3f ns is not R1", rise[Ph2][i]));
+      else if (holder(Ph2e, rise[Phr][slot], fall[Phr][slot]) != i
+               || !together(fall[Ph2e][i], fall[Phr][slot]))
+        fail($sformatf("ph2e at %.3f ns does not hold R1 at %.3f ns and fall with it",
+                       rise[Ph2e][i], rise[Phr][slot]));
+    end
+    check_clear_of_second_slots(Ph2e);
+    check_apart(Ph2e, Ph1, MinGap);
+  endfunction
+
+  // ph2de: from the start of ph2d over the next R1 to the start of ph1, clear of ph1d, dacp, dacn
+  function automatic void check_delayed_early();
+    check_pairs(Ph2de, Ph2d);
+    for (int i = 0; i < count[Ph2de] && i < count[Ph2d]; i++) begin
+      int slot = slot_after(rise[Ph2d][i]);
+      if (!together(rise[Ph2de][i], rise[Ph2d][i])
+          || holder(Ph2de, rise[Ph2d][i], fall[Ph2d][i]) != i)
+        fail($sformatf("ph2de at %.3f ns does not rise with ph2d and hold it", rise[Ph2de][i]));
+      if (i < count[Ph2e] && fall[Ph2de][i] < fall[Ph2e][i])
+        fail($sformatf("ph2de falls at %.3f ns, before ph2e at %.3f ns", fall[Ph2de][i],
+                       fall[Ph2e][i]));
+      if (slot >= 0 && fall[Phr][slot] < Open
+          && holder(Ph2de, rise[Phr][slot], fall[Phr][slot]) != i)
+        fail($sformatf("ph2de at %.3f ns does not hold R1 at %.3f ns", rise[Ph2de][i],
+                       rise[Phr][slot]));
+    end
+    check_clear_of_second_slots(Ph2de);
+    check_apart(Ph2de, Ph1d, MinGap);
+    check_apart(Ph2de, Dacp, MinGap);
+    check_apart(Ph2de, Dacn, MinGap);
   endfunction
 
   // bitstream: dout moves only with a rising dclk, which comes with the end of ph1
@@ -427,6 +526,9 @@ module phasegen_tb;
     check_trail(Ph2, Ph2d);
     check_slots();
     check_dac();
+    check_first_early();
+    check_second_early();
+    check_delayed_early();
     check_bitstream();
     check_chop();
 

@@ -91,11 +91,14 @@ def deck(conditions, title, sources, stop, probes, output, step=100e-9, chopped=
         f'.model phasegen_logic d_cosim simulation="{conditions.cosim}" delay=0.1n',
         sources,
         mode_input(chopped),
-        "xmod vdd 0 vinp vinn vrefp vrefn vcm vcmi ibias ph1 ph1d ph2 ph2d phr phs phc dacp dacn chop cmp modulator",
+        "xmod vdd 0 vinp vinn vrefp vrefn vcm vcmi ibias ph1 ph1d ph2 ph2d phr phs phc dacp dacn chop cmp ph1e ph2e ph2de"
+        " modulator",
         "* estimated wiring between the modulator's drawn cells",
         "xwiring_nodes 0 xmod.sump xmod.sumn xmod.outp xmod.outn node_wiring",
         "xwiring_phases 0 xmod.p1 xmod.p1b xmod.p2 xmod.p2b phase_wiring",
-        "xgen vdd 0 clk rst_n chop_en cmp ph1 ph1d ph2 ph2d phr phs phc dacp dacn chop dout dclk phasegen",
+        "xwiring_phases_reset 0 xmod.p1e xmod.p2de xmod.p2e xmod.p2deb phase_wiring",
+        "xgen vdd 0 clk rst_n chop_en cmp ph1 ph1d ph2 ph2d phr phs phc dacp dacn chop dout dclk ph1e ph2e ph2de"
+        " phasegen",
         "* logic input load",
         "cclk clk 0 5f",
         "* A charge tolerance of 0.1 pC relaxes the truncation-error control only on charges below",

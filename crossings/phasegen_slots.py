@@ -33,7 +33,8 @@ rcmp cmp_source cmp 1k
 vchopen chop_en_source 0 {{vdd}}
 rchopen chop_en_source chop_en 500
 
-xgen vdd 0 clk rst_n chop_en cmp ph1 ph1d ph2 ph2d phr phs phc dacp dacn chop dout dclk phasegen
+xgen vdd 0 clk rst_n chop_en cmp ph1 ph1d ph2 ph2d phr phs phc dacp dacn chop dout dclk ph1e ph2e ph2de
++ phasegen
 
 .control
 tran 0.05n {stop:g}

@@ -1,6 +1,6 @@
 * Switched-capacitor network around the shared OTA: reset, both integrators and the adder
 .subckt sc_network vdd vss sump sumn outp outn vinp vinn vrefp vrefn vcm vcmi
-+ p1 p1b p1d p1db p2 p2b p2d p2db pr prb ps psb dp dpb dn dnb addp addn
++ p1 p1b p1d p1db p2 p2b p2d p2db pr prb ps psb dp dpb dn dnb addp addn p1e p2e p2de p2deb
 
 * OTA reset
 * NMOS alone on every node whose channel charge stays in integrator 1. At vcmi = 0.5 V the LVT
@@ -13,28 +13,35 @@ xrsop vdd vss outp vcm pr prb tgate wn=4 wp=16
 xrson vdd vss outn vcm pr prb tgate wn=4 wp=16
 
 * Integrator 1 sampling and DAC, positive side
-xs1ip vdd vss b1p vinp p2d p2db tgate wn=2 wp=4
+* Cs1's top-plate switch to the summing node closes at the start of R1 (p1e), while the reset
+* holds the summing node, so the reset, not the integrator, supplies its channel charge, and
+* what it leaves on the top plate when it opens is cleared in P2. Cs1 samples until the end of
+* R1, its top plate on vcmi (p2e) and its bottom plate on the input (p2de), so of the charge on
+* Cs1's side only that of the reset and of the top-plate switch to vcmi stays in the integrator.
+xs1ip vdd vss b1p vinp p2de p2deb tgate wn=2 wp=4
 xs1dpp vdd vss b1p vrefp dp dpb tgate wn=2 wp=4
 xs1dnp vdd vss b1p vrefn dn dnb tgate wn=2 wp=4
 * Cs1's top plate sits at vcmi, so 1 um NMOS switches: 2.9 kohm at ss_cold (5 ns on Cs1), and
 * 22 ns with the summing node 0.15 V above vcmi after a DAC step (the switches bench)
-xs1cp t1p p2 vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1tp t1p p1 sump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1cp t1p p2e vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1tp t1p p1e sump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcs1p t1p b1p sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 
 * Integrator 1 sampling and DAC, negative side
-xs1in vdd vss b1n vinn p2d p2db tgate wn=2 wp=4
+xs1in vdd vss b1n vinn p2de p2deb tgate wn=2 wp=4
 xs1dpn vdd vss b1n vrefn dp dpb tgate wn=2 wp=4
 xs1dnn vdd vss b1n vrefp dn dnb tgate wn=2 wp=4
-xs1cn t1n p2 vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1tn t1n p1 sumn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1cn t1n p2e vcmi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1tn t1n p1e sumn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcs1n t1n b1n sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 
 * Integrator 1 feedback, two Cs1 units a side for k1 = 1/2
 * The summing-node side of Ci1 at vcmi, a 2 um NMOS: 2.6 kohm at ss_cold with the node 0.1 V
 * above vcmi, where a 1 um one is 7 kohm (its narrow channel raises the threshold), so Ci1's
 * time constant stays at 17 ns when a DAC step lifts the summing node by 0.15 V. The output
-* side swings and keeps a transmission gate.
+* side swings and keeps a transmission gate. Ci1's switches stay on P1: closed in R1, the
+* summing-node switch would hold Ci1's one plate at vcmi while the other floats with the
+* output switch's channel charge on it, and that charge would stay in the integrator.
 xs1fip f1ip p1 sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs1fop vdd vss f1op outp p1 p1b tgate wn=4 wp=8
 xci1pa f1ip f1op sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4

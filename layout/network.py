@@ -7,7 +7,7 @@ from canvas import LAYERS, TEXTS, Canvas, command_line, middle, save, snap
 # The true lines lie on one side and the complements on the other, so no line runs beside one
 # that switches the other way at the same edge, and 1 um apart. Packed at 0.6 um with each
 # complement beside its line they switched 1.04 pF a cycle, 0.5 uA from the supply.
-PHASES = "dp dn ps p2d p1d p2 p1 pr p1b p2b p1db p2db psb dnb dpb prb".split()
+PHASES = "dp dn ps p2de p2d p1d p2e p2 p1 p1e pr p1b p2b p1db p2db p2deb psb dnb dpb prb".split()
 
 # nets of the positive side, renamed on the negative side
 SIDED = {"sump", "outp", "vinp", "b1p", "t1p", "f1ip", "f1op", "b2p", "t2p", "f2ip", "f2op",
@@ -16,7 +16,7 @@ SIDED = {"sump", "outp", "vinp", "b1p", "t1p", "f1ip", "f1op", "b2p", "t2p", "f2
 # metal2 rows of the channel between the switches and the capacitors, bottom to top
 # Mirrored nets share a row. The summing nodes and outputs take the rows nearest the switches,
 # with wider spacing, and the dummies' vss the row nearest the capacitors.
-CHANNEL = 37.6
+CHANNEL = 21.6 + len(PHASES)
 ORDER = ["t1p t1n t2p t2n", "f1ip f1in", "f2ip f2in", "b1p b1n b2p b2n", "f1op f1on f2op f2on", "vcmi",
          "vcm", "vrefp", "vrefn", "vinp", "vinn", "a1p", "a1n", "a2p", "a2n", "addp", "addn", "a0p a0n", "vss"]
 # A vss row on each side of the output row shields it from the summing node and from the
@@ -31,7 +31,7 @@ LABELLED = "f1ip f1op f1in f1on f2ip f2op f2in f2on a0p a0n a2p a2n b1p b1n b2p 
 
 # switch levels
 LINES = {phase: 1.0 + 1.0 * index for index, phase in enumerate(PHASES)}
-VDD, VSS = 17.6, 19.1      # supply wires between the phase lines and the switches
+VDD, VSS = 1.6 + len(PHASES), 3.1 + len(PHASES)  # supplies above the phase lines
 HANG = CHANNEL - 1.0       # top of every diffusion, so the strips to the summing nodes stay short
 
 # capacitor levels
@@ -51,7 +51,7 @@ SECOND = COLUMN - 3.0 - 5 * SMALL - 4 * GAP
 ADDER_LEFT = -SECOND + 8.0
 ADDER_AXIS = ADDER_LEFT + 11 * ADDER + 10 * GAP + 1.5
 LEFT, RIGHT = SECOND - 5.0, 2 * ADDER_AXIS - ADDER_LEFT + 3.5
-STUBS = -7.5               # phase pins on the bottom edge, 1 um apart
+STUBS = -(len(PHASES) - 1) / 2  # phase pins on the bottom edge, 1 um apart
 
 # switches of the positive side: name, a, b, gate, wn, wp, x (wp 0 for an NMOS alone)
 # Summing node switches sit nearest the axis, so sump stays short.
@@ -59,12 +59,12 @@ SWITCHES = [
     ("rsip", "sump", "vcmi", "pr", 0.5, 0, -8.0),
     ("rsop", "outp", "vcm", "pr", 4, 16, -14.5),
     ("s1fip", "f1ip", "sump", "p1", 2, 0, -21.0),
-    ("s1tp", "t1p", "sump", "p1", 1, 0, -27.5),
+    ("s1tp", "t1p", "sump", "p1e", 1, 0, -27.5),
     ("s1fop", "f1op", "outp", "p1", 4, 8, -34.0),
     ("a1ip", "a1p", "outp", "p1d", 1, 1, -40.5),
     ("a2ip", "a2p", "outp", "p2d", 1, 1, -47.0),
-    ("s1cp", "t1p", "vcmi", "p2", 1, 0, -53.5),
-    ("s1ip", "b1p", "vinp", "p2d", 2, 4, -60.0),
+    ("s1cp", "t1p", "vcmi", "p2e", 1, 0, -53.5),
+    ("s1ip", "b1p", "vinp", "p2de", 2, 4, -60.0),
     ("s1dpp", "b1p", "vrefp", "dp", 2, 4, -66.5),
     ("s1dnp", "b1p", "vrefn", "dn", 2, 4, -73.0),
     ("s2tp", "t2p", "sump", "p2", 1, 1, -79.5),

@@ -1,12 +1,13 @@
 `timescale 1ns / 1ps
 
-// Phase generator of the shared-OTA modulator. The register q toggles on every rising clock
-// edge and names the period (q = 1 in period 1), and every slot edge is a tap of a chain of 56
-// kit delay cells behind it, so the reset slot, the non-overlap gaps and the bottom-plate delays
-// are whole numbers of cell delays and move with the corner. The DAC selects gate the delayed
-// phase 1 with the comparator's latched decision, and the bitstream register takes that decision
-// on the edge that starts period 2. The chop register is clocked by a tap in the middle of R1,
-// where the OTA is being reset, and toggles once a modulator cycle while chop_en is high.
+// Phase generator of the shared-OTA modulator, with early phases for the first integrator (ph1e,
+// ph2e, ph2de) that reach into the reset slot R1. The register q toggles on every rising clock
+// edge and names the period (q = 1 in period 1), and every slot edge is a tap of a chain of 56 kit
+// delay cells behind it, so the reset slot, the non-overlap gaps and the bottom-plate delays are
+// whole numbers of cell delays and move with the corner. The DAC selects gate the delayed phase 1
+// with the comparator's latched decision, and the bitstream register takes that decision on the
+// edge that starts period 2. The chop register is clocked by a tap in the middle of R1, where the
+// OTA is being reset, and toggles once a modulator cycle while chop_en is high.
 module phasegen (
     input  logic clk,
     input  logic rst_n,
@@ -23,7 +24,10 @@ module phasegen (
     output logic dacn,
     output logic chop,
     output logic dout,
-    output logic dclk
+    output logic dclk,
+    output logic ph1e,
+    output logic ph2e,
+    output logic ph2de
 );
 
   // chain taps, in cell delays after the clock edge
@@ -76,6 +80,14 @@ module phasegen (
   assign ph2 = rst_n & started & !q & !chain[PhaseStart];
   assign ph1d = rst_n & chain[BottomPlate] & chain[PhaseDelayed];
   assign ph2d = rst_n & started & !chain[BottomPlate] & !chain[PhaseDelayed];
+
+  // early phases of integrator 1
+  // The summing-node switches close at the start of R1, so the reset and not the integrator
+  // supplies their channel charge. Cs1 keeps its top plate on vcmi and its bottom plate on the
+  // input until the end of R1, so its sampling ends with the reset.
+  assign ph1e = rst_n & q & chain[ResetStart];
+  assign ph2e = rst_n & started & !chain[ResetEnd] & !chain[PhaseStart];
+  assign ph2de = rst_n & started & !chain[PhaseStart] & !chain[PhaseDelayed];
 
   // reset slot, adder sum and comparator strobe
   assign phr = rst_n & (chain[ResetStart] ^ chain[ResetEnd]);

@@ -4,7 +4,7 @@
 // vector each way, most significant bit first, which is also the order of the d_cosim port lists.
 module phasegen_cosim (
     input  logic [3:0]  inputs,
-    output logic [11:0] outputs
+    output logic [14:0] outputs
 );
 
   phasegen core (
@@ -12,18 +12,21 @@ module phasegen_cosim (
       .rst_n(inputs[2]),
       .chop_en(inputs[1]),
       .cmp(inputs[0]),
-      .ph1(outputs[11]),
-      .ph1d(outputs[10]),
-      .ph2(outputs[9]),
-      .ph2d(outputs[8]),
-      .phr(outputs[7]),
-      .phs(outputs[6]),
-      .phc(outputs[5]),
-      .dacp(outputs[4]),
-      .dacn(outputs[3]),
-      .chop(outputs[2]),
-      .dout(outputs[1]),
-      .dclk(outputs[0])
+      .ph1(outputs[14]),
+      .ph1d(outputs[13]),
+      .ph2(outputs[12]),
+      .ph2d(outputs[11]),
+      .phr(outputs[10]),
+      .phs(outputs[9]),
+      .phc(outputs[8]),
+      .dacp(outputs[7]),
+      .dacn(outputs[6]),
+      .chop(outputs[5]),
+      .dout(outputs[4]),
+      .dclk(outputs[3]),
+      .ph1e(outputs[2]),
+      .ph2e(outputs[1]),
+      .ph2de(outputs[0])
   );
 
 endmodule

@@ -34,7 +34,7 @@ LATENCY = 0.65
 PLANNED_RESET = {"tt": 20.0, "ss_cold": 38.0, "ff_hot": 14.0}
 
 OUTPUTS = ["ph1", "ph1d", "ph2", "ph2d", "phr", "phs", "phc", "dacp", "dacn", "chop", "dout",
-           "dclk"]
+           "dclk", "ph1e", "ph2e", "ph2de"]
 SIGNALS = ["clk", "rst_n", "chop_en", "cmp"] + OUTPUTS
 
 # chop is released 20 cell delays into R1
@@ -61,7 +61,8 @@ rcmp cmp_source cmp 1k
 vchopen chop_en_source 0 PWL(0 {{vdd}} 8u {{vdd}} 8.002u 0 15u 0 15.002u {{vdd}})
 rchopen chop_en_source chop_en 500
 
-xphasegen vdd 0 clk rst_n chop_en cmp ph1 ph1d ph2 ph2d phr phs phc dacp dacn chop dout dclk phasegen
+xphasegen vdd 0 clk rst_n chop_en cmp ph1 ph1d ph2 ph2d phr phs phc dacp dacn chop dout dclk
++ ph1e ph2e ph2de phasegen
 
 .control
 set num_threads=1
@@ -201,7 +202,8 @@ def test_first_slot_after_release(run):
     for edge in run.first_edges:
         first = min((pulse[0], name) for name in OUTPUTS for pulse in run.pulse[name]
                     if pulse[0] > edge - 1)
-        assert first[1] in ("phr", "phs"), f"{first[1]} comes first after the edge at {edge:.0f} ns"
+        assert first[1] in ("phr", "phs", "ph1e"), (
+            f"{first[1]} comes first after the edge at {edge:.0f} ns")
         delay = first[0] - edge
         assert delay == pytest.approx(8 * run.rise + LATENCY, abs=0.4), (
             f"R1 starts {delay:.2f} ns after the edge")
@@ -311,6 +313,48 @@ def test_dac_selects(run):
         for pulse in run.pulse[name]:
             assert not any(other[0] < pulse[1] and pulse[0] < other[1] for other in others), (
                 f"{name} at {pulse[0]:.0f} ns overlaps phr or ph2")
+
+
+def test_early_phases(run):
+    # ph1e from the start of R1 to the end of ph1, unless a reset cuts it
+    for pulse in run.pulse["ph1e"]:
+        slots = [slot for slot in run.pulse["phr"] if abs(slot[0] - pulse[0]) < 0.05]
+        assert slots and run.period_one(slots[0]), f"ph1e at {pulse[0]:.0f} ns starts off R1"
+        phases = [phase for phase in run.pulse["ph1"] if pulse[0] < phase[0] < pulse[1]]
+        if phases:
+            assert phases[0][1] == pytest.approx(pulse[1], abs=0.05)
+        else:
+            assert run.cut(pulse), f"ph1e at {pulse[0]:.0f} ns holds no ph1"
+    for phase in run.pulse["ph1"]:
+        assert any(pulse[0] < phase[0] and pulse[1] >= phase[1] - 0.05
+                   for pulse in run.pulse["ph1e"]), f"ph1 at {phase[0]:.0f} ns outside ph1e"
+
+    # ph2e and ph2de from the start of ph2 and ph2d over the next R1, to the end of R1 (4 cell
+    # delays before ph1) and to the start of ph1 (4 cell delays before ph1d)
+    first = [slot for slot in run.slots if run.period_one(slot)]
+    for name, start, margin in (("ph2e", "ph2", 4 * run.rise), ("ph2de", "ph2d", 0.0)):
+        assert len(run.pulse[name]) >= 5
+        for pulse in run.pulse[name]:
+            phase = [one for one in run.pulse[start] if abs(one[0] - pulse[0]) < 0.05]
+            assert phase and phase[0][1] <= pulse[1], f"{name} at {pulse[0]:.0f} ns off {start}"
+            if not np.isfinite(pulse[1]) or run.reset_between(pulse[0], pulse[1]):
+                continue
+            held = [slot for slot in first if pulse[0] < slot[0] and slot[1] <= pulse[1] + 0.05]
+            assert len(held) == 1, f"{name} at {pulse[0]:.0f} ns holds {len(held)} R1 slots"
+            if name == "ph2e":
+                assert held[0][1] == pytest.approx(pulse[1], abs=0.05)
+            following = min(one[0] for one in run.pulse["ph1"] if one[0] > pulse[0])
+            assert following - pulse[1] == pytest.approx(margin, abs=0.4 * run.rise)
+
+    # clear of the other phase and of R2 by at least 1 ns
+    second = [slot for slot in run.pulse["phr"] if not run.period_one(slot)]
+    others = {"ph1e": ["ph2", "ph2d"], "ph2e": ["ph1"], "ph2de": ["ph1d", "dacp", "dacn"]}
+    for name, groups in others.items():
+        against = [one for group in groups for one in run.pulse[group]] + second
+        for pulse in run.pulse[name]:
+            for other in against:
+                gap = max(other[0] - pulse[1], pulse[0] - other[1])
+                assert gap >= 1.0, f"{name} at {pulse[0]:.0f} ns within {gap:.2f} ns of a pulse"
 
 
 def test_bitstream(run):

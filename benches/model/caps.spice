@@ -16,7 +16,7 @@ iref vdd ibias 1u
 xbias vdd 0 ibias vbp vbpc vbnc vbn bias
 xota vdd 0 sumn sump outp outn cmfb vcm vbp vbpc vbnc vbn off offb off offb 0 vdd ota
 
-* static phases: every switch open except the adder's sum switches, as in R1 before the reset
+* static phases: every switch open except the adder's sum switches
 xdrvon vdd 0 vdd on onb driver
 xdrvoff vdd 0 0 off offb driver
 
@@ -25,7 +25,8 @@ xfix outp outn sumn sump cmfb vcm vcmi vbn dc_fixture
 
 .include "../../ip/wiring.spice"
 xnet vdd 0 sump sumn outp outn vcm vcm vrefp vrefn vcm vcmi
-+ off offb off offb off offb off offb off offb on onb off offb off offb addp addn sc_network
++ off offb off offb off offb off offb off offb on onb off offb off offb addp addn
++ off off off offb sc_network
 xnet_wiring 0 sump sumn outp outn node_wiring
 
 * the comparator on the sum nodes, its strobe low

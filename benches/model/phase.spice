@@ -31,6 +31,17 @@ vphr phr_src 0 pwl(0 {vdd} {t0+20n} {vdd} {t0+22n} 0 {p1_end+2n} 0 {p1_end+4n} {
 + {p1_end+4n+t_reset} {vdd} {p1_end+6n+t_reset} 0)
 vph1 ph1_src 0 pulse(0 {vdd} {t0+24n} 2n 2n {p1_length} 1)
 vph1d ph1d_src 0 pulse(0 {vdd} {t0+26n} 2n 2n {p1_length} 1)
+* Cs1's top-plate switch to the summing node closes with R1, and Cs1's top plate stays on vcmi
+* through R1 and its bottom plate on the input until P1
+vph1e ph1e_src 0 pulse(0 {vdd} {t0+4n} 2n 2n {p1_length+20n} 1)
+vph2e ph2e_src 0 pulse({vdd} 0 {t0+20n} 2n 2n 1 2)
+vph2de ph2de_src 0 pulse({vdd} 0 {t0+24n} 2n 2n 1 2)
+rs_ph1e ph1e_src ph1e_in 1k
+xdrv_ph1e vdd 0 ph1e_in ph1e ph1eb driver
+rs_ph2e ph2e_src ph2e_in 1k
+xdrv_ph2e vdd 0 ph2e_in ph2e ph2eb driver
+rs_ph2de ph2de_src ph2de_in 1k
+xdrv_ph2de vdd 0 ph2de_in ph2de ph2deb driver
 rs_ph1 ph1_src ph1_in 1k
 xdrv_ph1 vdd 0 ph1_in ph1 ph1b driver
 rs_ph1d ph1d_src ph1d_in 1k
@@ -52,7 +63,7 @@ bfixi fix cmfb i=(v(fix)-v(cmfb))*1u*max(0,1-time/10n)
 .include "../../ip/wiring.spice"
 xnet vdd 0 sump sumn outp outn vcm vcm vrefp vrefn vcm vcmi
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phr phrb phr phrb 0 vdd ph1d ph1db
-+ addp addn sc_network
++ addp addn ph1e ph2e ph2de ph2deb sc_network
 xnet_wiring 0 sump sumn outp outn node_wiring
 .ic v(xnet.f1ip)=0.5 v(xnet.f1op)={vdd/2+y_start/2}
 .ic v(xnet.f1in)=0.5 v(xnet.f1on)={vdd/2-y_start/2}

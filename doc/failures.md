@@ -176,13 +176,14 @@ With the first network layout, int1_settle's static error went from -0.21 % on t
 
 ## Chopped input offset over 50 uV on the drawn leaves
 
-On the drawn leaves mod_offset gives one of its five fixed-seed mismatch samples at tt a chopped offset over the 50 uV of input_offset_chopped, where the schematic leaves gave 9.3 to 16.9 uV. With no mismatch it is 8.0 uV (`signoff sim signoff/tokeel.toml mod_offset --corner tt --samples 0`). The extracted cells are flat, so every device takes a new mismatch draw, and the new samples show a spread of about 30 uV sigma that the earlier five draws did not. Each attempt below ran `signoff sim signoff/tokeel.toml mod_offset --corner tt` on the five samples.
+On the drawn leaves mod_offset gave one of its five fixed-seed mismatch samples at tt a chopped offset over the 50 uV of input_offset_chopped, where the schematic leaves gave 9.3 to 16.9 uV. With no mismatch it was 8.0 uV (`signoff sim signoff/tokeel.toml mod_offset --corner tt --samples 0`). The extracted cells are flat, so every device takes a new mismatch draw, and the new samples showed a spread of about 30 uV sigma that the earlier five draws did not. Each attempt below ran `signoff sim signoff/tokeel.toml mod_offset --corner tt` on the five samples.
 
 1. The network as first drawn: 2.4 to 87.1 uV. Most of the excess was the leak through the output coupling (see "Drawn network leaked y1 in every reset"), because the incremental estimate assumes a lossless first integrator.
-2. The output row shielded: 4.8 to 53.7 uV (53.7 uV on sample 3), the figure that stands.
+2. The output row shielded: 4.8 to 53.7 uV (53.7 uV on sample 3), and a sweep of 20 samples (`make offset-sweep` on the circuits of 629c6ea) gave a sigma of 34 uV with 4 samples above 50 uV.
 3. The feedback switch of Ci1 on the summing-node side (a W 4/8 transmission gate) carries the largest channel charge that reaches Ci1's floating plate. Turning its PMOS off in sample 3's extracted netlist, with every draw kept, took that sample from 53.7 to 19.7 uV, and turning off every PMOS on the summing-node side gave 22.1 uV. Drawn as an NMOS alone, which passes vcmi at every corner, the switch changed the later devices' draws, and the five samples gave 6.1 to 56.5 uV, so the switch was put back.
+4. Every switch whose channel charge stays in integrator 1 an NMOS alone: the input reset at W 0.5 um, Cs1's two top-plate switches at 1 um and Ci1's summing-node switch at 2 um, where the LVT PMOS of the transmission gates (up to 8 um at L 0.35 um) conducted little at vcmi = 0.5 V and added its channel charge. The five samples gave 3.7 to 41.3 uV, the 20-sample sweep a sigma of 26.9 uV with none above 50 uV (largest 42.1 uV, `make offset-sweep` on the circuits of f51ac0e), and 1.6 uV with no mismatch. The row is met, and signoff/pending no longer lists it.
 
-Several switches of similar size touch the summing nodes and Ci1's plates, so no single one sets the spread. Dummy switches would cancel the mean channel charge but not its mismatch, so the next step is smaller switches on the summing-node side, whose charge mismatch goes with the square root of their area, since a sweep of 20 samples (`make offset-sweep`, doc/records.md) gives a sigma of 34 uV with 4 samples above 50 uV. The row stands in signoff/pending.
+Where the rest comes from was found with a gate shift of 20 mV on one device at a time, with no mismatch, in a scratch copy of sample 1's extracted netlist on the circuits of attempt 4 with Ci1's switch at 1 um (a source in series with the gate; not committed). The chopped offset moved by -10.8 uV for Cs1's top-plate switch to the summing node, -9.4 uV for Ci1's summing-node switch, +3.9 uV for Cs1's switch to vcmi, +0.9 uV for Cs1's input switch, +0.5 uV for the input reset and for one input chopper switch, less than 1 uV for Ci1's output-side switch and Ci2's summing-node switch, and not at all for an output chopper switch or a CMFB switch; 3 mV on one side of the input pair moved it by 0.02 uV, so the OTA's own offset is chopped out. Cs1's top-plate switch draws its whole channel charge from the integrator when it closes and gives it back, when it opens, to Cs1's top plate and the summing node, which P2 and the reset then clear, so all of it counts. The kit's threshold mismatch at L 0.15 um is 43, 18 and 11 mV sigma at W 0.5, 1 and 2 um (100 diode-connected devices in a Monte Carlo operating point), so W times that sigma, and with it the mismatch of the channel charge, hardly falls with a narrower switch. With those sensitivities (Ci1's scaled to its width of 2 um) and those sigmas, the three switches of each side explain about 21 uV of the 27 uV sigma. Smaller switches cannot take the sigma to the 17 uV at which 3 sigma is 50 uV; closing the summing-node switches in the reset slot, while the reset holds the summing node and supplies their channel charge, can.
 
 ## y2 rms ratio read the lossless loop's drift
 
