@@ -183,7 +183,18 @@ On the drawn leaves mod_offset gave one of its five fixed-seed mismatch samples 
 3. The feedback switch of Ci1 on the summing-node side (a W 4/8 transmission gate) carries the largest channel charge that reaches Ci1's floating plate. Turning its PMOS off in sample 3's extracted netlist, with every draw kept, took that sample from 53.7 to 19.7 uV, and turning off every PMOS on the summing-node side gave 22.1 uV. Drawn as an NMOS alone, which passes vcmi at every corner, the switch changed the later devices' draws, and the five samples gave 6.1 to 56.5 uV, so the switch was put back.
 4. Every switch whose channel charge stays in integrator 1 an NMOS alone: the input reset at W 0.5 um, Cs1's two top-plate switches at 1 um and Ci1's summing-node switch at 2 um, where the LVT PMOS of the transmission gates (up to 8 um at L 0.35 um) conducted little at vcmi = 0.5 V and added its channel charge. The five samples gave 3.7 to 41.3 uV, the 20-sample sweep a sigma of 26.9 uV with none above 50 uV (largest 42.1 uV, `make offset-sweep` on the circuits of f51ac0e), and 1.6 uV with no mismatch. The row is met, and signoff/pending no longer lists it.
 
-Where the rest comes from was found with a gate shift of 20 mV on one device at a time, with no mismatch, in a scratch copy of sample 1's extracted netlist on the circuits of attempt 4 with Ci1's switch at 1 um (a source in series with the gate; not committed). The chopped offset moved by -10.8 uV for Cs1's top-plate switch to the summing node, -9.4 uV for Ci1's summing-node switch, +3.9 uV for Cs1's switch to vcmi, +0.9 uV for Cs1's input switch, +0.5 uV for the input reset and for one input chopper switch, less than 1 uV for Ci1's output-side switch and Ci2's summing-node switch, and not at all for an output chopper switch or a CMFB switch; 3 mV on one side of the input pair moved it by 0.02 uV, so the OTA's own offset is chopped out. Cs1's top-plate switch draws its whole channel charge from the integrator when it closes and gives it back, when it opens, to Cs1's top plate and the summing node, which P2 and the reset then clear, so all of it counts. The kit's threshold mismatch at L 0.15 um is 43, 18 and 11 mV sigma at W 0.5, 1 and 2 um (100 diode-connected devices in a Monte Carlo operating point), so W times that sigma, and with it the mismatch of the channel charge, hardly falls with a narrower switch. With those sensitivities (Ci1's scaled to its width of 2 um) and those sigmas, the three switches of each side explain about 21 uV of the 27 uV sigma. Smaller switches cannot take the sigma to the 17 uV at which 3 sigma is 50 uV; closing the summing-node switches in the reset slot, while the reset holds the summing node and supplies their channel charge, can.
+Where the rest came from was found with a gate shift of 20 mV on one device at a time, with no mismatch, in a scratch copy of sample 1's extracted netlist on the circuits of attempt 4 with Ci1's switch at 1 um (a source in series with the gate; not committed). The chopped offset moved by -10.8 uV for Cs1's top-plate switch to the summing node, -9.4 uV for Ci1's summing-node switch, +3.9 uV for Cs1's switch to vcmi, +0.9 uV for Cs1's input switch, +0.5 uV for the input reset and for one input chopper switch, less than 1 uV for Ci1's output-side switch and Ci2's summing-node switch, and not at all for an output chopper switch or a CMFB switch; 3 mV on one side of the input pair moved it by 0.02 uV, so the OTA's own offset is chopped out. Cs1's top-plate switch drew its whole channel charge from the integrator when it closed and gave it back, when it opened, to Cs1's top plate and the summing node, which P2 and the reset then clear, so all of it counted. The kit's threshold mismatch at L 0.15 um is 43, 18 and 11 mV sigma at W 0.5, 1 and 2 um (100 diode-connected devices in a Monte Carlo operating point), so W times that sigma, and with it the mismatch of the channel charge, hardly falls with a narrower switch. With those sensitivities (Ci1's scaled to its width of 2 um) and those sigmas, the three switches of each side explain about 21 uV of the 27 uV sigma. Smaller switches could not take the sigma much lower, and the timing could.
+
+5. The phase generator got ph1e (R1 and P1), ph2e (P2 to the end of R1) and ph2de (ph2d to the start of P1). Cs1's top-plate switch and Ci1's summing-node switch closed at the start of R1 on ph1e, so the reset supplied their channel charge, and Cs1 sampled until the end of R1 with its top plate on vcmi (ph2e) and its bottom plate on the input (ph2de). With no mismatch the chopped offset came out at -11.6 uV and the unchopped one at -115 uV, against 1.6 and -11.4 uV before (`signoff sim signoff/tokeel.toml mod_offset --corner tt --samples 0`). With only Ci1's switch put back on P1 in a scratch copy of the extracted netlist they were 3.1 and -9.9 uV again. Held at vcmi in R1 while its other plate floats, Ci1 keeps the charge that lands on that other plate, the channel charge of the output-side transmission gate, which depends on y1, and the coupling of the output's reset steps, so y1 leaked in every cycle. Ci1's switches stay on P1.
+6. Only Cs1's top-plate switch to the summing node on ph1e, with Cs1 sampling to the end of R1 as in attempt 5. The five samples gave -18.1 to 32.1 uV, and the 20-sample sweep a mean of 7.1 uV and a sigma of 19.1 uV with none above 50 uV (largest 46.7 uV, `make offset-sweep` on the circuits of fd7e028). What is left is mostly Ci1's summing-node switch, whose channel charge the integrator still supplies. At 19.1 uV, 3 sigma is 57 uV, over the 17 uV sigma at which it is 50 uV.
+
+## model_loop found a false operating point on a mismatch sample
+
+The clean-clone CI run of f51ac0e failed: model_sndr on mismatch sample 2 at tt printed no loop gain, because the operating point of its loop-gain deck put both copies' output common mode 270 mV below vcm with 1.57 V across the fixtures' 1 GH shorts, and the deck's gates rightly refused it. ngspice's Newton iteration from the nodesets had failed, then gmin and source stepping, and its transient operating point settled on a false state (run by hand on that sample's netlists, it stopped with a time step too small). With `.option noopiter`, which starts from gmin stepping, the same deck found the operating point with common-mode errors of -2.3 and 0.8 mV and a loop gain crossing at 1.09 MHz. benches/fixtures.spice, which every OTA deck includes, now sets it.
+
+## CI over its time aim after Cs1's phases were added
+
+The clean-clone CI run of fd7e028 passed every configuration but took 35.9 minutes on 8 cores and 228.8 CPU-minutes, over the 30 minutes and 200 CPU-minutes it aims at, where the run of e4cf135 took 28.6 minutes and 180.5 CPU-minutes. Whole-modulator transients dominate it: the 15 mod_dc runs took 138 of the roughly 215 minutes summed over the benches' runs, and a tt run's transient took 8.0 minutes against 7.1 minutes in a local run on the drawn leaves before the network's switches changed. The three new phase lines with their drivers add switching events to every cycle. Capping the simulator's step at 200 or 400 ns in place of 100 ns saved under 4 % on a scratch copy and moved a conversion figure by one step, so it was not taken. Not fixed yet: a shorter mod_dc, with the state-corrected estimate that mod_offset uses, or model parameters shared between the runs of one corner, can bring CI back within its aim.
 
 ## y2 rms ratio read the lossless loop's drift
 

@@ -50,6 +50,6 @@ The records run without mismatch samples, so the input offset column of doc/reco
 
 ## Input offset over 20 mismatch samples
 
-`make offset-sweep` runs mod_offset on the transistor modulator at tt, in both modes, on 20 fixed-seed mismatch samples (the sign-off runs the first five), and benches/offset_record.py writes the table in doc/records/offset_sweep.md. signoff sim exits non-zero when a sample misses the 50 uV row, and the record is still written, but it fails when a sample printed no offset or is missing from the sweep. The figures come from its `signoff sim` command on the circuits of commit f51ac0e, with every leaf drawn and extracted, which took about 15 minutes on 8 cores while four other simulations shared the machine.
+`make offset-sweep` runs mod_offset on the transistor modulator at tt, in both modes, on 20 fixed-seed mismatch samples (the sign-off runs the first five), and benches/offset_record.py writes the table in doc/records/offset_sweep.md. signoff sim exits non-zero when a sample misses the 50 uV row, and the record is still written, but it fails when a sample printed no offset or is missing from the sweep. The figures come from its `signoff sim` command on the circuits of commit fd7e028, with every leaf drawn and extracted, which took 20 minutes on 8 cores while the test suite ran beside it.
 
-The chopped offset has a mean of 1.4 uV and a sigma of 26.9 uV over the 20 samples, and none lies above 50 uV in magnitude (largest 42.1 uV). The unchopped offset follows the OTA's own offset, from -6.6 to 6.3 mV. Before the summing-node switches of integrator 1 became NMOS alone (commit 629c6ea), the sigma was 34.0 uV with 4 samples above 50 uV. At 26.9 uV, 3 sigma is 81 uV, so the 50 uV row holds for about 94 % of parts; 3 sigma at 50 uV needs a sigma of about 17 uV. What sets the sigma is the mismatch of the channel charge of Cs1's top-plate switches and Ci1's summing-node switch, which the chopper cannot turn around (doc/failures.md, "Chopped input offset over 50 uV on the drawn leaves").
+The chopped offset has a mean of 7.1 uV and a sigma of 19.1 uV over the 20 samples, and none lies above 50 uV in magnitude (largest 46.7 uV). The unchopped offset follows the OTA's own offset, from -5.5 to 4.9 mV. The sigma was 34.0 uV with 4 samples above 50 uV with the first drawn network (commit 629c6ea), and 26.9 uV once the switches on integrator 1's floating nodes were NMOS alone (commit f51ac0e). Since Cs1 samples until the end of R1 and its top-plate switch closes in R1, the reset supplies that switch's channel charge. At 19.1 uV, 3 sigma is 57 uV, so the 50 uV row holds for about 99 % of parts, and 3 sigma at 50 uV needs a sigma of about 17 uV. Most of what is left is the channel charge of Ci1's summing-node switch, which the integrator still supplies (doc/failures.md, "Chopped input offset over 50 uV on the drawn leaves").
