@@ -6,7 +6,8 @@
 * NMOS alone on every node whose channel charge stays in integrator 1. At vcmi = 0.5 V the LVT
 * PMOS of a transmission gate adds little conductance, while its channel charge, and the
 * mismatch of that charge, lands on the summing node and the floating plates. The 0.5 um reset
-* is 9.8 kohm at ss_cold, 3 ns on the summing node's 0.3 pF in a reset slot of about 38 ns.
+* is 9.8 kohm at ss_cold (an operating point at vcmi), 3 ns on the summing node's 0.3 pF in a
+* reset slot of about 38 ns.
 xrsip sump pr vcmi vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrsin sumn pr vcmi vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrsop vdd vss outp vcm pr prb tgate wn=4 wp=16
@@ -37,9 +38,9 @@ xcs1n t1n b1n sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 
 * Integrator 1 feedback, two Cs1 units a side for k1 = 1/2
 * The summing-node side of Ci1 at vcmi, a 2 um NMOS: 2.6 kohm at ss_cold with the node 0.1 V
-* above vcmi, where a 1 um one is 7 kohm (its narrow channel raises the threshold), so Ci1's
-* time constant stays at 17 ns when a DAC step lifts the summing node by 0.15 V. The output
-* side swings and keeps a transmission gate. Ci1's switches stay on P1: closed in R1, the
+* above vcmi, where a 1 um one is 7 kohm (operating points; its narrow channel raises the
+* threshold), so Ci1's time constant stays at 17 ns when a DAC step lifts the summing node by
+* 0.15 V (the switches bench). The output side swings and keeps a transmission gate. Ci1's switches stay on P1: closed in R1, the
 * summing-node switch would hold Ci1's one plate at vcmi while the other floats with the
 * output switch's channel charge on it, and that charge would stay in the integrator.
 xs1fip f1ip p1 sump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

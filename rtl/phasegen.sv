@@ -82,9 +82,9 @@ module phasegen (
   assign ph2d = rst_n & started & !chain[BottomPlate] & !chain[PhaseDelayed];
 
   // early phases of integrator 1
-  // The summing-node switches close at the start of R1, so the reset and not the integrator
-  // supplies their channel charge. Cs1 keeps its top plate on vcmi and its bottom plate on the
-  // input until the end of R1, so its sampling ends with the reset.
+  // Cs1's top-plate switch to the summing node closes at the start of R1, so the reset and not
+  // the integrator supplies its channel charge. Cs1 keeps its top plate on vcmi and its bottom
+  // plate on the input until the end of R1, so its sampling ends with the reset.
   assign ph1e = rst_n & q & chain[ResetStart];
   assign ph2e = rst_n & started & !chain[ResetEnd] & !chain[PhaseStart];
   assign ph2de = rst_n & started & !chain[PhaseStart] & !chain[PhaseDelayed];

@@ -64,7 +64,7 @@ The loop is y1[n+1] = y1[n] + k1 (u[n] - 0.4 V v[n]), y2[n+1] = y2[n] + k2 y1[n+
 | Chopped | high (default) | 5.4 to 32.1 uV | 79.15 dB | 77.99 dB (ff_hot) | every measurement |
 | Unchopped | low | 0.43 to 4.42 mV | 76.14 dB | 75.73 dB (ff_hot) | comparison, and a fallback if the chop register is suspected |
 
-Both modes come from the clean-clone CI run of fd7e028, on the drawn cells. The offsets are transistor figures of mod_offset, which runs the whole modulator at 0 V in both modes on each mismatch sample and reads the input by the state-corrected mean of an incremental converter over 64 counted cycles, u = FS mean(v) + (y1[N] - y1[0]) / (k1 N). The SNDR figures are those of the loop model on the parameters that model_sndr simulates at each corner. The unchopped offset follows the OTA's own offset times (1 + Cp/Cs1). On the same samples the mean voltage across the summing nodes in P1 predicts it within 0.4 to 1.4 % (sample 2: -4.419 mV measured, -4.403 mV predicted). The chopped offset is what the channel charge of the network's switches on integrator 1's side leaves, which the chopper cannot turn around. Over 20 samples (`make offset-sweep`) it has a sigma of 19.1 uV and a mean of 7.1 uV, and the largest is 46.7 uV, so 3 sigma is 57 uV against the 50 uV row.
+Both modes come from the clean-clone CI run of fd7e028, on the drawn cells. The offsets are transistor figures of mod_offset, which runs the whole modulator at 0 V in both modes on each mismatch sample and reads the input by the state-corrected mean of an incremental converter over 64 counted cycles, u = FS mean(v) + (y1[N] - y1[0]) / (k1 N). The SNDR figures are those of the loop model on the parameters that model_sndr simulates at each corner. The unchopped offset follows the OTA's own offset times (1 + Cp/Cs1). On the same samples the mean voltage across the summing nodes in P1 predicts it within 0.4 to 1.4 % (sample 2: -4.419 mV measured, -4.403 mV predicted). The chopped offset is what the channel charge of the network's switches on integrator 1's side leaves, which the chopper cannot turn around. Over 20 samples (`make offset-sweep` on the circuits of fd7e028) it has a sigma of 19.1 uV and a mean of 7.1 uV, and the largest is 46.7 uV, so 3 sigma is 57 uV against the 50 uV row.
 
 chop_en may change at any time. The chop state goes to zero at the first R1 after chop_en falls and starts toggling again at an R1 after it rises, which the logic bench checks with chop_en dropped at five points of the cycle in both chop states. How long the decimated output takes to settle after a change of mode was not simulated.
 
@@ -135,7 +135,7 @@ Every figure below comes from the clean-clone CI run of fd7e028 (`signoff run si
 | Routing violations, missing delay cells | 0 | | 0 and 0 | | routed |
 | Logic bench failures, unknown outputs after reset | 0 | | 0 and 0 | | RTL in Icarus, tt delays |
 
-The SNDR stretch goal at typical is met by 1.15 dB (79.15 dB against 78 dB), with Cp down to 207.5 fF at tt now that the switches on integrator 1's side are NMOS alone. The supply current stretch goal is missed by 0.11 uA (12.11 uA against 12 uA): the drawn network's phase lines switch about 0.8 pF a cycle, which took the supply current up from 11.56 uA to 11.90 uA, and the three phases of Cs1's switches, with their drivers and estimated wiring, added 0.2 uA. The start-up figure is the first sample after the supply ramp at every corner, because the output common mode is within 10 mV of vcm from then on. The comparator's offset sigma sits 0.4 mV under its row and its decision at ss_cold 0.4 ns under its row on the drawn cell.
+The SNDR stretch goal at typical is met by 1.15 dB (79.15 dB against 78 dB), with Cp down to 207.5 fF at tt now that the switches on integrator 1's side are NMOS alone. The supply current stretch goal is missed by 0.11 uA (12.11 uA against 12 uA): the drawn network's phase lines switch about 0.8 pF a cycle, which took the supply current up from 11.56 uA to 11.90 uA (clean-clone CI run of e4cf135), and the three phases of Cs1's switches, with their drivers and estimated wiring, added 0.2 uA (12.11 uA in the clean-clone CI run of fd7e028). The start-up figure is the first sample after the supply ramp at every corner, because the output common mode is within 10 mV of vcm from then on. The comparator's offset sigma sits 0.4 mV under its row and its decision at ss_cold 0.4 ns under its row on the drawn cell.
 
 ## Block parameters of the model
 
@@ -222,7 +222,7 @@ From the clean-clone CI run of fd7e028.
 
 Every analog block is drawn as a leaf cell, but the leaves are not yet assembled into one macro, so the wiring between them (the OTA's summing nodes and outputs to the network, and the phase lines from the drivers) is still an estimate (ip/wiring.spice), and there is no GDS of the whole modulator yet. The top cell with the routed phase generator is not drawn either.
 
-The chopped input offset row is met on its five samples (32.1 uV at most), but over 20 samples its sigma is 19.1 uV with a mean of 7.1 uV, so 3 sigma is 57 uV against the 50 uV row. Most of it is the channel charge of Ci1's summing-node switch, which the integrator still supplies (doc/failures.md records six attempts). The supply current is 0.11 uA over the 12 uA stretch row since the three phases of Cs1's switches were added, with their drivers and an estimated 40 fF of wiring on each line.
+The chopped input offset row is met on its five samples (32.1 uV at most), but over 20 samples (`make offset-sweep` on the circuits of fd7e028) its sigma is 19.1 uV with a mean of 7.1 uV, so 3 sigma is 57 uV against the 50 uV row. Most of it is the channel charge of Ci1's summing-node switch, which the integrator still supplies (doc/failures.md records six attempts). The supply current is 0.11 uA over the 12 uA stretch row since the three phases of Cs1's switches were added, with their drivers and an estimated 40 fF of wiring on each line.
 
 The network is larger than the planned core, so it must be folded before assembly. The regression of the y2 steps also shows a small positive term in y2 itself (0.2 to 1.3 % of y2 a cycle over the corners), which no row holds and which is not understood yet. The NMOS-only input chopper of the OTA still opens when a large DAC step lifts a summing node above about 0.65 V at ss_cold (design review, row 24).
 

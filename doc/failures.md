@@ -188,6 +188,10 @@ Where the rest came from was found with a gate shift of 20 mV on one device at a
 5. The phase generator got ph1e (R1 and P1), ph2e (P2 to the end of R1) and ph2de (ph2d to the start of P1). Cs1's top-plate switch and Ci1's summing-node switch closed at the start of R1 on ph1e, so the reset supplied their channel charge, and Cs1 sampled until the end of R1 with its top plate on vcmi (ph2e) and its bottom plate on the input (ph2de). With no mismatch the chopped offset came out at -11.6 uV and the unchopped one at -115 uV, against 1.6 and -11.4 uV before (`signoff sim signoff/tokeel.toml mod_offset --corner tt --samples 0`). With only Ci1's switch put back on P1 in a scratch copy of the extracted netlist they were 3.1 and -9.9 uV again. Held at vcmi in R1 while its other plate floats, Ci1 keeps the charge that lands on that other plate, the channel charge of the output-side transmission gate, which depends on y1, and the coupling of the output's reset steps, so y1 leaked in every cycle. Ci1's switches stay on P1.
 6. Only Cs1's top-plate switch to the summing node on ph1e, with Cs1 sampling to the end of R1 as in attempt 5. The five samples gave -18.1 to 32.1 uV, and the 20-sample sweep a mean of 7.1 uV and a sigma of 19.1 uV with none above 50 uV (largest 46.7 uV, `make offset-sweep` on the circuits of fd7e028). What is left is mostly Ci1's summing-node switch, whose channel charge the integrator still supplies. At 19.1 uV, 3 sigma is 57 uV, over the 17 uV sigma at which it is 50 uV.
 
+## A 1 um NMOS on Ci1's summing-node side was too slow above vcmi
+
+As an NMOS alone at 1 um, Ci1's summing-node switch gave a time constant of 105 ns on Ci1 at ss_cold with the node 0.2 V above vcmi (`signoff sim signoff/tokeel.toml switches --corner ss_cold`, with the switch added to the bench), over the 50 ns of sampling_tau. The narrow channel raises the threshold, so at 0.6 V it is 7.0 kohm against 2.6 kohm at 2 um (operating points at ss_cold). The largest DAC step lifts a summing node by about 0.13 V, so the bench now runs the summing-node NMOS switches over vcmi +- 0.15 V, and the switch is 2 um wide: 16.4 ns on Ci1, and 22.2 ns for Cs1's 1 um switches.
+
 ## model_loop found a false operating point on a mismatch sample
 
 The clean-clone CI run of f51ac0e failed: model_sndr on mismatch sample 2 at tt printed no loop gain, because the operating point of its loop-gain deck put both copies' output common mode 270 mV below vcm with 1.57 V across the fixtures' 1 GH shorts, and the deck's gates rightly refused it. ngspice's Newton iteration from the nodesets had failed, then gmin and source stepping, and its transient operating point settled on a false state (run by hand on that sample's netlists, it stopped with a time step too small). With `.option noopiter`, which starts from gmin stepping, the same deck found the operating point with common-mode errors of -2.3 and 0.8 mV and a loop gain crossing at 1.09 MHz. benches/fixtures.spice, which every OTA deck includes, now sets it.
