@@ -184,9 +184,9 @@ Run the tests and the sign-off, as CI does:
 
     .ci/run
 
-`.ci/run` checks the machine's tools and calls `make test`, which installs the pinned Python packages, builds the d_cosim libraries, the leaf layouts and the routed phase generator, runs the pytest suite, runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. The four leaf configurations run one after another beside the modulator's, on the cores that its last benches leave idle. On a clean clone of commit fd7e028 with an empty HOME it took 35.9 minutes on 8 cores and 228.8 CPU-minutes of user time (`time .ci/run`), with 357 tests passed and 2 expected failures, and every configuration ended SIGNOFF PASS, with the figures above. That is over the 30 minutes and 200 CPU-minutes that CI aims at; the run of e4cf135 took 28.6 minutes and 180.5 CPU-minutes. The rows of signoff/tokeel.toml took 28.2 minutes and its four planted faults 4.2 minutes. Its 15 mod_dc runs (48 start and 192 counted cycles) take most of the time, each first simulating the model's parameters and then about 8 minutes of whole-modulator transient, and its five mod_offset runs simulate the modulator twice, once in each mode. A tt run of mod_dc at 0 V took 8.0 minutes of transient, against 7.1 minutes in a local `signoff run signoff/tokeel.toml` on the drawn leaves before the network's switches changed (the file times of its run folder), and capping the simulator's step at 200 or 400 ns in place of 100 ns saved under 4 % (a scratch copy, `signoff sim` at tt and 0.2 V), so a shorter or shared mod_dc is what can bring CI back within its aim. The run was not repeated on 2 cores.
+`.ci/run` checks the machine's tools and calls `make test`, which installs the pinned Python packages, builds the d_cosim libraries, the leaf layouts and the routed phase generator, runs the pytest suite, runs `signoff run` on each configuration in signoff/ and prints `signoff/pending`. The four leaf configurations run one after another beside the modulator's, on the cores that its last benches leave idle. On a clean clone of commit d07697d with an empty HOME it took 32.1 minutes on 8 cores and 202.8 CPU-minutes of user time (`time .ci/run`), with 357 tests passed and 2 expected failures, and every configuration ended SIGNOFF PASS with the same figures as the run of fd7e028 above (the commits after fd7e028 change comments and docs only). That is over the 30 minutes and 200 CPU-minutes that CI aims at. The same circuits took 35.9 minutes and 228.8 CPU-minutes in the clean-clone run of fd7e028, and the run of e4cf135 took 28.6 minutes and 180.5 CPU-minutes. In the run of d07697d the rows of signoff/tokeel.toml took 25.2 minutes and its four planted faults 3.5 minutes. Its 15 mod_dc runs (48 start and 192 counted cycles) take most of the time, each first simulating the model's parameters and then about 8 minutes of whole-modulator transient, and its five mod_offset runs simulate the modulator twice, once in each mode. A tt run of mod_dc at 0 V took 8.0 minutes of transient, against 7.1 minutes in a local `signoff run signoff/tokeel.toml` on the drawn leaves before the network's switches changed (the file times of its run folder), and capping the simulator's step at 200 or 400 ns in place of 100 ns saved under 4 % (a scratch copy, `signoff sim` at tt and 0.2 V), so a shorter or shared mod_dc is what can bring CI back within its aim. The run was not repeated on 2 cores.
 
-The minutes of each bench of signoff/tokeel.toml in that run, summed over its runs (each run from its first file to its last in build/signoff/tokeel/spec, with eight runs sharing the cores):
+The minutes of each bench of signoff/tokeel.toml in the run of fd7e028, summed over its runs (each run from its first file to its last in build/signoff/tokeel/spec, with eight runs sharing the cores):
 
 | Bench | Runs | Minutes |
 |---|---|---|

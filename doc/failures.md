@@ -198,7 +198,7 @@ The clean-clone CI run of f51ac0e failed: model_sndr on mismatch sample 2 at tt 
 
 ## CI over its time aim after Cs1's phases were added
 
-The clean-clone CI run of fd7e028 passed every configuration but took 35.9 minutes on 8 cores and 228.8 CPU-minutes, over the 30 minutes and 200 CPU-minutes it aims at, where the run of e4cf135 took 28.6 minutes and 180.5 CPU-minutes. Whole-modulator transients dominate it: the 15 mod_dc runs took 138 of the roughly 215 minutes summed over the benches' runs, and a tt run's transient took 8.0 minutes against 7.1 minutes in a local run on the drawn leaves before the network's switches changed. The three new phase lines with their drivers add switching events to every cycle. Capping the simulator's step at 200 or 400 ns in place of 100 ns saved under 4 % on a scratch copy and moved a conversion figure by one step, so it was not taken. Not fixed yet: a shorter mod_dc, with the state-corrected estimate that mod_offset uses, or model parameters shared between the runs of one corner, can bring CI back within its aim.
+The clean-clone CI run of fd7e028 passed every configuration but took 35.9 minutes on 8 cores and 228.8 CPU-minutes, and the run of d07697d, with the same circuits, 32.1 minutes and 202.8 CPU-minutes, both over the 30 minutes and 200 CPU-minutes CI aims at, where the run of e4cf135 took 28.6 minutes and 180.5 CPU-minutes. Whole-modulator transients dominate it: the 15 mod_dc runs took 138 of the roughly 215 minutes summed over the benches' runs, and a tt run's transient took 8.0 minutes against 7.1 minutes in a local run on the drawn leaves before the network's switches changed. The three new phase lines with their drivers add switching events to every cycle. Capping the simulator's step at 200 or 400 ns in place of 100 ns saved under 4 % on a scratch copy and moved a conversion figure by one step, so it was not taken. Not fixed yet: a shorter mod_dc, with the state-corrected estimate that mod_offset uses, or model parameters shared between the runs of one corner, can bring CI back within its aim.
 
 ## y2 rms ratio read the lossless loop's drift
 
